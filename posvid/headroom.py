@@ -18,7 +18,7 @@ CELL = 42
 DEVICES = {
     "unit": ("xdut.xarray.xu_10_4", "pfet_01v8"),
     "cascode": (f"xdut.xarray.xc{CELL}", "pfet_01v8_lvt"),
-    "switch": (f"xdut.xsw{CELL}.xswa", "pfet_01v8_lvt"),
+    "switch": (f"xdut.xsw{CELL}.xswa1", "pfet_01v8_lvt"),
     "sink": ("xdut.xbias.xn_sink0", "nfet_01v8"),
 }
 

@@ -194,3 +194,23 @@ def crossing_level(times, first, second, start, stop):
     if not levels:
         raise MeasurementError("the two waveforms do not cross in the window")
     return float(max(levels))
+
+
+def off_level(times, first, second, when):
+    """Level of the higher of two complementary gates at one moment, which is the off switch's gate."""
+    return max(value_at(times, first, when), value_at(times, second, when))
+
+
+def excursion(times, values, start, stop, level):
+    """Largest departure from a level between start and stop, sign kept, with the moment it occurs.
+
+    Samples inside the window count, and so do the interpolated values at its two ends.
+    """
+    times, values = _waveform(times, values)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError("the excursion window lies outside the run")
+    inside = (times > start) & (times < stop)
+    window_times = numpy.concatenate([[start], times[inside], [stop]])
+    window = numpy.interp(window_times, times, values) - level
+    worst, index = _worst(window)
+    return worst, float(window_times[index])

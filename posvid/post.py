@@ -43,6 +43,8 @@ def step():
     glitch = [measure.glitch_area(times, iout, start, stop, low, high) for start, stop in ((up, down), (down, end))]
     cross = [measure.crossing_level(times, data["v(xdut.xsw55.ga)"], data["v(xdut.xsw55.gb)"], start, start + 40e-9)
              for start in (up, down)]
+    # The drive pins change a few ns after the clock edge, so 1 ns before it the cell still holds its old code.
+    off = [measure.off_level(times, data["v(xdut.xsw55.ga)"], data["v(xdut.xsw55.gb)"], start - 1e-9) for start in (up, down)]
     window = [(time >= up and time <= up + 40e-9) or (time >= down and time <= down + 40e-9) for time in times]
     cascode = [source - drain for source, drain, inside in zip(data["v(xdut.xarray.n55)"], data["v(xdut.cs55)"], window) if inside]
     print(f"settle_ns = {max(settle) * 1e9:.3f}")
@@ -50,12 +52,15 @@ def step():
     print(f"settle_down_ns = {settle[1] * 1e9:.3f}")
     print(f"glitch_pvs = {max(glitch) * 1e12:.4f}")
     print(f"gate_cross_v = {max(cross):.4f}")
+    print(f"off_gate_v = {max(off):.4f}")
+    print(f"off_gate_up_v = {off[0]:.4f}")
+    print(f"off_gate_down_v = {off[1]:.4f}")
     print(f"cascode_vsd_min_v = {min(cascode):.4f}")
     print(f"step_lsb = {(high - low) / lsb:.4f}")
 
 
 def wake():
-    """Code 255 error 1.5 us after PD falls, READY's edge count and VBP's residual."""
+    """Code 255 error 1.5 us after PD falls, READY's edge count, VBP's residual and IOUT's excursion while held at zero."""
     probes = ["v(iout)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.vbp)"]
     times, data = _table("wake.dat", ["time", *probes])
     threshold = _threshold()
@@ -66,12 +71,21 @@ def wake():
     error = measure.error_at(times, data["v(iout)"], fall + 1.5e-6, 255, 0.5e-6, 0.05)
     # Every unit shares VBP, so a residual dV moves code 255 by 255 gm/I dV LSB.
     residual = [abs(measure.value_at(times, data["v(xdut.vbp)"], when) - final_vbp) for when in (ready, fall + 1.5e-6)]
+    # The sequencer holds code 0 from PD's fall up to the clock edge that raises READY, where the cells take code 255.
+    held_edges = [edge for edge in measure.crossings(times, data["v(clk)"], threshold) if fall < edge < ready]
+    if not held_edges:
+        raise measure.MeasurementError("no clock edge between PD's fall and READY")
+    held, held_at = measure.excursion(times, data["v(iout)"], fall, held_edges[-1], 0.0)
+    lsb = data["v(iout)"][-1] / 255
     print(f"error_lsb = {error:.4f}")
     print(f"ready_cycles = {measure.edge_count(times, data['v(clk)'], fall, ready, threshold)}")
     print(f"ready_after_pd_ns = {(ready - fall) * 1e9:.2f}")
     print(f"vbp_residual_ready_mv = {residual[0] * 1e3:.4f}")
     print(f"vbp_residual_ready_lsb = {residual[0] * 255 * UNIT_GM_OVER_I:.4f}")
     print(f"vbp_residual_1p5us_lsb = {residual[1] * 255 * UNIT_GM_OVER_I:.4f}")
+    print(f"held_excursion_lsb = {abs(held) / lsb:.4f}")
+    print(f"held_excursion_mv = {held * 1e3:.4f}")
+    print(f"held_excursion_after_pd_ns = {(held_at - fall) * 1e9:.1f}")
 
 
 WALK = [0, 1, 2, 4, 21, 50, 81, 114, 127, 128, 146, 179, 210, 243, 252, 255]

@@ -1,6 +1,6 @@
 * Posvid bias: x8 mirror, unit-matched PMOS master, cascode gate and power-down clamps
 
-.subckt posvid_bias VDDA VSS IREF PD VBP VBC
+.subckt posvid_bias VDDA VSS IREF PD VBP VBC VHOLD
 
 * IREF diode
 * W/L = 10 keeps Vdsat near 0.1 V at 10 uA. L = 2 limits the mirror's CLM error and the gate
@@ -134,6 +134,21 @@ XP_CASCODE19 VBP VBC master_mid VDDA sky130_fd_pr__pfet_01v8_lvt w=12 l=1 ad=3.4
 XN_VBC VBC IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XP_VBC VBC VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* hold bias of the switch drivers
+* One array unit feeds ten copies of the drivers' hold sink, so every sink takes 0.1 uA. Its
+* drain needs no cascode, since the hold current only sets the off gate's level.
+XP_HOLD VHOLD VBP VDDA VDDA sky130_fd_pr__pfet_01v8 w=2.5 l=5 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XN_HOLD0 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD1 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD2 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD3 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD4 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD5 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD6 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD7 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD8 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XN_HOLD9 VHOLD VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * PD inverter
 * Minimum width and L = 2 keep leakage low when PD sits 0.1 V below VDDA.
 XP_INV pdb PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -145,5 +160,8 @@ XN_CLAMP_IREF IREF PD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * VBP and VBC clamps are long enough that their leakage while active is negligible.
 XP_CLAMP_VBP VBP pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP_CLAMP_VBC VBC pdb VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The hold clamp only has to hold VHOLD against leakage, since the VBP clamp has already turned off
+* the hold diode's feed.
+XN_CLAMP_VHOLD VHOLD PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends posvid_bias

@@ -240,3 +240,72 @@ def test_wake_flatness_window_longer_than_run_fails():
     times, values = wake_run(200e-9)
     with pytest.raises(measure.MeasurementError, match="flatness window"):
         measure.error_at(times, values, 1.6e-6, 255, 4e-6, 0.05)
+
+
+# Off gate level and held excursion
+
+def gate_pair():
+    """GA falls from 1.05 V to 0 at 100 ns and GB rises from 0 to 1.05 V at 101 ns, each in 1 ns."""
+    times = numpy.linspace(0, 200e-9, 2001)
+    falling = numpy.clip(1.05 * (101e-9 - times) / 1e-9, 0, 1.05)
+    rising = numpy.clip(1.05 * (times - 101e-9) / 1e-9, 0, 1.05)
+    return times, falling, rising
+
+
+def test_off_level_takes_the_high_gate_in_both_orders():
+    times, falling, rising = gate_pair()
+    assert measure.off_level(times, falling, rising, 99e-9) == pytest.approx(1.05)
+    assert measure.off_level(times, rising, falling, 99e-9) == pytest.approx(1.05)
+    assert measure.off_level(times, falling, rising, 150e-9) == pytest.approx(1.05)
+    # Mid-transition both gates are low: 0.525 V on GA at 100.5 ns.
+    assert measure.off_level(times, falling, rising, 100.5e-9) == pytest.approx(0.525, rel=1e-3)
+
+
+def test_off_level_outside_run_or_garbled_fails():
+    times, falling, rising = gate_pair()
+    with pytest.raises(measure.MeasurementError):
+        measure.off_level(times, falling, rising, 300e-9)
+    with pytest.raises(measure.MeasurementError):
+        measure.off_level(times, falling, rising[:-1], 99e-9)
+    rising[5] = float("nan")
+    with pytest.raises(measure.MeasurementError):
+        measure.off_level(times, falling, rising, 99e-9)
+
+
+def bumps(first, second):
+    """Two triangular bumps on zero, of peak 'first' V at 300 ns and 'second' V at 600 ns, 20 ns wide."""
+    times = numpy.linspace(0, 1e-6, 10001)
+    values = first * numpy.clip(1 - abs(times - 300e-9) / 10e-9, 0, None)
+    values += second * numpy.clip(1 - abs(times - 600e-9) / 10e-9, 0, None)
+    return times, values
+
+
+@pytest.mark.parametrize("first, second", [(3e-3, -5e-3), (-5e-3, 3e-3), (5e-3, -3e-3), (-3e-3, 5e-3)])
+def test_excursion_keeps_the_worst_and_its_sign(first, second):
+    times, values = bumps(first, second)
+    worst, when = measure.excursion(times, values, 100e-9, 900e-9, 0.0)
+    expected, moment = (first, 300e-9) if abs(first) > abs(second) else (second, 600e-9)
+    assert worst == pytest.approx(expected, rel=1e-6)
+    assert when == pytest.approx(moment, abs=0.2e-9)
+
+
+def test_excursion_is_taken_from_the_level_and_inside_the_window():
+    times, values = bumps(4e-3, -6e-3)
+    assert measure.excursion(times, values, 100e-9, 500e-9, 0.0)[0] == pytest.approx(4e-3, rel=1e-6)
+    # Against a level of 2 mV the second bump departs by 8 mV.
+    assert measure.excursion(times, values + 2e-3, 100e-9, 900e-9, 2e-3)[0] == pytest.approx(-6e-3, rel=1e-6)
+    # A window that ends on the rising flank of the first bump reads the interpolated end value.
+    assert measure.excursion(times, values, 100e-9, 295e-9, 0.0)[0] == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_excursion_window_outside_run_or_empty_input_fails():
+    times, values = bumps(4e-3, -6e-3)
+    with pytest.raises(measure.MeasurementError):
+        measure.excursion(times, values, 100e-9, 2e-6, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.excursion(times, values, 500e-9, 400e-9, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.excursion([], [], 0, 1e-9, 0.0)
+    values[100] = float("inf")
+    with pytest.raises(measure.MeasurementError):
+        measure.excursion(times, values, 0, 1e-6, 0.0)

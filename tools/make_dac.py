@@ -27,13 +27,13 @@ def main():
         ".subckt posvid_dac VDDA VSS IREF PD " + " ".join(drives) + " IOUT IOUTB",
         "",
         "* blocks",
-        "xbias VDDA VSS IREF PD VBP VBC posvid_bias",
+        "xbias VDDA VSS IREF PD VBP VBC VHOLD posvid_bias",
         "xarray VDDA VBP VBC " + " ".join(sources) + " posvid_array",
         "xload IOUT IOUTB VSS posvid_load",
         "",
         "* switch cells, unary by position, then LSB0 and LSB1",
     ]
-    lines += [f"xsw{p} VDDA VSS {drive} {source} IOUT IOUTB posvid_switch" for p, (drive, source) in enumerate(zip(drives, sources))]
+    lines += [f"xsw{p} VDDA VSS {drive} {source} IOUT IOUTB VHOLD posvid_switch" for p, (drive, source) in enumerate(zip(drives, sources))]
     lines += ["", "* estimated wire loads", "* Plain capacitors stand for metal, for which the kit has no device; they go once the array is extracted."]
     lines += [f"cw_{net.lower()} {net} VSS {value} $ {reason}" for net, (value, reason) in WIRES.items()]
     lines += [f"cw_{net.lower()} {net} VSS {CELL_WIRE[0]}" for net in sources]

@@ -19,10 +19,12 @@ rref refsup iref 10meg
 vpd pd_source 0 0
 rpd pd_source pd 1k
 
-xbias vdda 0 iref pd vbp vbc posvid_bias
+xbias vdda 0 iref pd vbp vbc vhold posvid_bias
 
 * array gates, with the switch side held at the slow_cold CS level
 xload vdda_load vbp vbc cs bias_array_load
+xhold vhold goff 0 bias_hold_load
+vgoff goff 0 1.0
 vcs cs 0 0.85
 
 .control
@@ -47,11 +49,14 @@ let cell_cascode_margin_v = v(xload.mid0) - v(cs) - cell_cascode_vdsat
 let ivdda_ua = -i(vdda) * 1e6
 let iarray_ua = i(vcs) * 1e6
 let ratio_error_pct = (i(vcs) / (-25.6 * i(vrefsup)) - 1) * 100
+let vhold_v = v(vhold)
+let hold_sink_ua = -i(vgoff) / 65 * 1e6
 
 print vbp_v vbc_v iref_v sink_vdsat
 print sink_margin_v master_vsd_v master_margin_v cascode_margin_v
 print unit_vsd_v unit_margin_v cell_cascode_margin_v
 print ivdda_ua iarray_ua ratio_error_pct
+print vhold_v hold_sink_ua
 .endc
 
 .end

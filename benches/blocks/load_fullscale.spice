@@ -10,13 +10,15 @@ posvid_load: IOUT at code 255 with the array and every switch on, tt
 .include ../../spice/posvid_switch.spice
 .include ../../spice/posvid_load.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include hold_bias.spice
 
 * supplies and bias
-* VBP and VBC stand for posvid_bias, set for 1 uA a unit.
+* VBP and VBC stand for posvid_bias, set for 1 uA a unit, and hold_bias for its hold line.
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vvbp vbp 0 {vbp}
 vvbc vbc 0 {vbc}
+xhold vdda 0 vhold hold_bias
 
 xarr vdda vbp vbc cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15
 + cs16 cs17 cs18 cs19 cs20 cs21 cs22 cs23 cs24 cs25 cs26 cs27 cs28 cs29 cs30 cs31
@@ -28,71 +30,71 @@ xarr vdda vbp vbc cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs
 * code 255, every cell on IOUT
 vin in 0 {vdd}
 xbuf in 0 0 vddd vddd d sky130_fd_sc_hd__buf_1
-xsw0 vdda 0 d cs0 iout ioutb posvid_switch
-xsw1 vdda 0 d cs1 iout ioutb posvid_switch
-xsw2 vdda 0 d cs2 iout ioutb posvid_switch
-xsw3 vdda 0 d cs3 iout ioutb posvid_switch
-xsw4 vdda 0 d cs4 iout ioutb posvid_switch
-xsw5 vdda 0 d cs5 iout ioutb posvid_switch
-xsw6 vdda 0 d cs6 iout ioutb posvid_switch
-xsw7 vdda 0 d cs7 iout ioutb posvid_switch
-xsw8 vdda 0 d cs8 iout ioutb posvid_switch
-xsw9 vdda 0 d cs9 iout ioutb posvid_switch
-xsw10 vdda 0 d cs10 iout ioutb posvid_switch
-xsw11 vdda 0 d cs11 iout ioutb posvid_switch
-xsw12 vdda 0 d cs12 iout ioutb posvid_switch
-xsw13 vdda 0 d cs13 iout ioutb posvid_switch
-xsw14 vdda 0 d cs14 iout ioutb posvid_switch
-xsw15 vdda 0 d cs15 iout ioutb posvid_switch
-xsw16 vdda 0 d cs16 iout ioutb posvid_switch
-xsw17 vdda 0 d cs17 iout ioutb posvid_switch
-xsw18 vdda 0 d cs18 iout ioutb posvid_switch
-xsw19 vdda 0 d cs19 iout ioutb posvid_switch
-xsw20 vdda 0 d cs20 iout ioutb posvid_switch
-xsw21 vdda 0 d cs21 iout ioutb posvid_switch
-xsw22 vdda 0 d cs22 iout ioutb posvid_switch
-xsw23 vdda 0 d cs23 iout ioutb posvid_switch
-xsw24 vdda 0 d cs24 iout ioutb posvid_switch
-xsw25 vdda 0 d cs25 iout ioutb posvid_switch
-xsw26 vdda 0 d cs26 iout ioutb posvid_switch
-xsw27 vdda 0 d cs27 iout ioutb posvid_switch
-xsw28 vdda 0 d cs28 iout ioutb posvid_switch
-xsw29 vdda 0 d cs29 iout ioutb posvid_switch
-xsw30 vdda 0 d cs30 iout ioutb posvid_switch
-xsw31 vdda 0 d cs31 iout ioutb posvid_switch
-xsw32 vdda 0 d cs32 iout ioutb posvid_switch
-xsw33 vdda 0 d cs33 iout ioutb posvid_switch
-xsw34 vdda 0 d cs34 iout ioutb posvid_switch
-xsw35 vdda 0 d cs35 iout ioutb posvid_switch
-xsw36 vdda 0 d cs36 iout ioutb posvid_switch
-xsw37 vdda 0 d cs37 iout ioutb posvid_switch
-xsw38 vdda 0 d cs38 iout ioutb posvid_switch
-xsw39 vdda 0 d cs39 iout ioutb posvid_switch
-xsw40 vdda 0 d cs40 iout ioutb posvid_switch
-xsw41 vdda 0 d cs41 iout ioutb posvid_switch
-xsw42 vdda 0 d cs42 iout ioutb posvid_switch
-xsw43 vdda 0 d cs43 iout ioutb posvid_switch
-xsw44 vdda 0 d cs44 iout ioutb posvid_switch
-xsw45 vdda 0 d cs45 iout ioutb posvid_switch
-xsw46 vdda 0 d cs46 iout ioutb posvid_switch
-xsw47 vdda 0 d cs47 iout ioutb posvid_switch
-xsw48 vdda 0 d cs48 iout ioutb posvid_switch
-xsw49 vdda 0 d cs49 iout ioutb posvid_switch
-xsw50 vdda 0 d cs50 iout ioutb posvid_switch
-xsw51 vdda 0 d cs51 iout ioutb posvid_switch
-xsw52 vdda 0 d cs52 iout ioutb posvid_switch
-xsw53 vdda 0 d cs53 iout ioutb posvid_switch
-xsw54 vdda 0 d cs54 iout ioutb posvid_switch
-xsw55 vdda 0 d cs55 iout ioutb posvid_switch
-xsw56 vdda 0 d cs56 iout ioutb posvid_switch
-xsw57 vdda 0 d cs57 iout ioutb posvid_switch
-xsw58 vdda 0 d cs58 iout ioutb posvid_switch
-xsw59 vdda 0 d cs59 iout ioutb posvid_switch
-xsw60 vdda 0 d cs60 iout ioutb posvid_switch
-xsw61 vdda 0 d cs61 iout ioutb posvid_switch
-xsw62 vdda 0 d cs62 iout ioutb posvid_switch
-xsw63 vdda 0 d cl0 iout ioutb posvid_switch
-xsw64 vdda 0 d cl1 iout ioutb posvid_switch
+xsw0 vdda 0 d cs0 iout ioutb vhold posvid_switch
+xsw1 vdda 0 d cs1 iout ioutb vhold posvid_switch
+xsw2 vdda 0 d cs2 iout ioutb vhold posvid_switch
+xsw3 vdda 0 d cs3 iout ioutb vhold posvid_switch
+xsw4 vdda 0 d cs4 iout ioutb vhold posvid_switch
+xsw5 vdda 0 d cs5 iout ioutb vhold posvid_switch
+xsw6 vdda 0 d cs6 iout ioutb vhold posvid_switch
+xsw7 vdda 0 d cs7 iout ioutb vhold posvid_switch
+xsw8 vdda 0 d cs8 iout ioutb vhold posvid_switch
+xsw9 vdda 0 d cs9 iout ioutb vhold posvid_switch
+xsw10 vdda 0 d cs10 iout ioutb vhold posvid_switch
+xsw11 vdda 0 d cs11 iout ioutb vhold posvid_switch
+xsw12 vdda 0 d cs12 iout ioutb vhold posvid_switch
+xsw13 vdda 0 d cs13 iout ioutb vhold posvid_switch
+xsw14 vdda 0 d cs14 iout ioutb vhold posvid_switch
+xsw15 vdda 0 d cs15 iout ioutb vhold posvid_switch
+xsw16 vdda 0 d cs16 iout ioutb vhold posvid_switch
+xsw17 vdda 0 d cs17 iout ioutb vhold posvid_switch
+xsw18 vdda 0 d cs18 iout ioutb vhold posvid_switch
+xsw19 vdda 0 d cs19 iout ioutb vhold posvid_switch
+xsw20 vdda 0 d cs20 iout ioutb vhold posvid_switch
+xsw21 vdda 0 d cs21 iout ioutb vhold posvid_switch
+xsw22 vdda 0 d cs22 iout ioutb vhold posvid_switch
+xsw23 vdda 0 d cs23 iout ioutb vhold posvid_switch
+xsw24 vdda 0 d cs24 iout ioutb vhold posvid_switch
+xsw25 vdda 0 d cs25 iout ioutb vhold posvid_switch
+xsw26 vdda 0 d cs26 iout ioutb vhold posvid_switch
+xsw27 vdda 0 d cs27 iout ioutb vhold posvid_switch
+xsw28 vdda 0 d cs28 iout ioutb vhold posvid_switch
+xsw29 vdda 0 d cs29 iout ioutb vhold posvid_switch
+xsw30 vdda 0 d cs30 iout ioutb vhold posvid_switch
+xsw31 vdda 0 d cs31 iout ioutb vhold posvid_switch
+xsw32 vdda 0 d cs32 iout ioutb vhold posvid_switch
+xsw33 vdda 0 d cs33 iout ioutb vhold posvid_switch
+xsw34 vdda 0 d cs34 iout ioutb vhold posvid_switch
+xsw35 vdda 0 d cs35 iout ioutb vhold posvid_switch
+xsw36 vdda 0 d cs36 iout ioutb vhold posvid_switch
+xsw37 vdda 0 d cs37 iout ioutb vhold posvid_switch
+xsw38 vdda 0 d cs38 iout ioutb vhold posvid_switch
+xsw39 vdda 0 d cs39 iout ioutb vhold posvid_switch
+xsw40 vdda 0 d cs40 iout ioutb vhold posvid_switch
+xsw41 vdda 0 d cs41 iout ioutb vhold posvid_switch
+xsw42 vdda 0 d cs42 iout ioutb vhold posvid_switch
+xsw43 vdda 0 d cs43 iout ioutb vhold posvid_switch
+xsw44 vdda 0 d cs44 iout ioutb vhold posvid_switch
+xsw45 vdda 0 d cs45 iout ioutb vhold posvid_switch
+xsw46 vdda 0 d cs46 iout ioutb vhold posvid_switch
+xsw47 vdda 0 d cs47 iout ioutb vhold posvid_switch
+xsw48 vdda 0 d cs48 iout ioutb vhold posvid_switch
+xsw49 vdda 0 d cs49 iout ioutb vhold posvid_switch
+xsw50 vdda 0 d cs50 iout ioutb vhold posvid_switch
+xsw51 vdda 0 d cs51 iout ioutb vhold posvid_switch
+xsw52 vdda 0 d cs52 iout ioutb vhold posvid_switch
+xsw53 vdda 0 d cs53 iout ioutb vhold posvid_switch
+xsw54 vdda 0 d cs54 iout ioutb vhold posvid_switch
+xsw55 vdda 0 d cs55 iout ioutb vhold posvid_switch
+xsw56 vdda 0 d cs56 iout ioutb vhold posvid_switch
+xsw57 vdda 0 d cs57 iout ioutb vhold posvid_switch
+xsw58 vdda 0 d cs58 iout ioutb vhold posvid_switch
+xsw59 vdda 0 d cs59 iout ioutb vhold posvid_switch
+xsw60 vdda 0 d cs60 iout ioutb vhold posvid_switch
+xsw61 vdda 0 d cs61 iout ioutb vhold posvid_switch
+xsw62 vdda 0 d cs62 iout ioutb vhold posvid_switch
+xsw63 vdda 0 d cl0 iout ioutb vhold posvid_switch
+xsw64 vdda 0 d cl1 iout ioutb vhold posvid_switch
 
 * load, with ammeters on both outputs
 vmeas iout iout_load 0

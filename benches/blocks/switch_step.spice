@@ -10,14 +10,17 @@ posvid_switch: one unary cell steered by its driver, 4 uA steps on IOUT
 .include ../../spice/posvid_switch.spice
 .include ../../spice/posvid_load.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include hold_bias.spice
 
 * supplies and bias
-* VBP and VBC stand for posvid_bias, set for 1 uA a unit and about 0.45 V across the units at tt.
+* VBP and VBC stand for posvid_bias, set for 1 uA a unit and about 0.45 V across the units at tt,
+* and hold_bias for its hold line.
 vdda vdda 0 {vdd}
 vdrv vdrv 0 {vdd}
 vddd vddd 0 {vdd}
 vvbp vbp 0 {vbp}
 vvbc vbc 0 {vbc}
+xhold vdda 0 vhold hold_bias
 
 * cell 0 on the driver, every other cell into a dummy output
 xarr vdda vbp vbc cs0
@@ -30,7 +33,7 @@ vdump dump 0 0.8
 * code drive, 10 MS/s, through the logic's output buffer
 vin in 0 pwl(0 0 20n 0 21n {vdd} 120n {vdd} 121n 0 220n 0 221n {vdd} 320n {vdd} 321n 0)
 xbuf in 0 0 vddd vddd d sky130_fd_sc_hd__buf_1
-xdut vdrv 0 d cs0 iout ioutb posvid_switch
+xdut vdrv 0 d cs0 iout ioutb vhold posvid_switch
 
 * load, next stage, and the other cells as fixed currents
 * The first pass sits at the major carry (both outputs near 0.3 V), the second at full scale, where
@@ -60,6 +63,10 @@ meas tran t_cross_rise when gap=0 cross=1 from=219n to=240n
 meas tran t_cross_fall when gap=0 cross=1 from=319n to=340n
 meas tran cross_rise_v find v(xdut.ga) at=t_cross_rise
 meas tran cross_fall_v find v(xdut.ga) at=t_cross_fall
+
+* off gate level just before each transition
+meas tran off_rise_v find v(xdut.ga) at=219n
+meas tran off_fall_v find v(xdut.gb) at=319n
 
 * CS and cascode margin through both transitions
 meas tran cs_min min v(cs0) from=215n to=420n

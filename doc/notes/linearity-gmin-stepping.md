@@ -1,0 +1,38 @@
+# Linearity sweep: gmin stepping at slow_cold remains after the gate hold
+
+## Symptom
+
+A linearity run at slow_cold (`signoff sim signoff/posvid.toml linearity --corner slow_cold`, four
+mismatch samples, three runs at a time) still falls back to gmin stepping at many points of the
+256-code sweep, and takes 2.1 to 2.5 CPU minutes against our budget of 1.5 minutes.
+
+| Circuit | Points with gmin stepping | CPU a run (min) |
+|---|---|---|
+| committed, off gates held by leakage | 193 to 204 | 2.5 to 2.6 |
+| hold sinks and shared-drain switches | 92 to 115 | 2.1 to 2.5 |
+
+The "committed" row comes from a copy of the committed tree run on the same machine in the same
+session.
+
+## Cause
+
+Only part of it is the driver. In DC the off gates used to be set by leakage alone, and the hold
+sinks halved the points that need gmin stepping. We then ran codes 0 to 63 at slow_cold by hand on
+one sample:
+
+| Switch cells in the hand run | Points with gmin stepping, codes 0 to 63 |
+|---|---|
+| committed driver | 51 |
+| driver with hold sinks | 14 |
+| gates driven by ideal sources from D (0.8 V off) | 8 |
+
+So with ideal gates some points still fail, and that part lies outside the driver. Every code
+converges without gmin stepping when it is solved on its own from a fresh operating point. It is
+the warm start from the previous code that fails. Raising the sweep's iteration limit (`itl2` from
+50 to 200) did not change the count in codes 0 to 63, and sweeping from 63 down to 0 gave 10 points
+in place of 14.
+
+## Fix
+
+None yet for the part outside the driver. The next step is to find which nodes fail to converge
+from the previous code's solution, in the array and bias, at slow_cold.
