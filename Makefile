@@ -5,11 +5,10 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := linearity step wake walk powerdown active
 GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
 
-# Simulations that signoff runs at once. The CI machine has two cores, and signoff's own default
-# (every CPU the system shows) oversubscribes a machine whose CPU share is smaller than that.
-SIGNOFF_JOBS ?= 2
+# Simulations that signoff runs at once: one for each CPU that the machine shows
+SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all netlists generated unit sim headroom signoff cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings headroom signoff cpu-times test clean
 
 all: cosim netlists
 
@@ -29,26 +28,53 @@ generated:
 	$(PYTHON) tools/make_dac.py
 	git diff --exit-code -- $(GENERATED)
 
-unit:
+# Python packages that the measurement code and its tests import
+packages:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+unit: packages
 	$(PYTHON) -m pytest -q tests
+
+# Runs every bench of $(BENCHES) with signoff sim CONFIG and the options given, then names each
+# bench whose run failed or left one of its rows without a figure (signoff exits 1 on either).
+define run_benches
+	@failed=""; \
+	for bench in $(BENCHES); do \
+	  signoff sim $(1) $$bench $(2) -j $(SIGNOFF_JOBS) || failed="$$failed $$bench"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "Benches that failed or left a row unmeasured:$$failed"; exit 1; fi; \
+	echo "Every bench ran and measured its rows."
+endef
 
 # whole circuit at typical, every bench once
 sim: all
-	@for bench in $(BENCHES); do signoff sim signoff/posvid.toml $$bench --corner tt -j $(SIGNOFF_JOBS) || exit 1; done
+	$(call run_benches,signoff/posvid.toml,--corner tt)
+
+# Crossings of the supply, temperature, process and resistor ranges outside the sign-off corners,
+# each bench with two fixed-seed mismatch samples where a row asks for any (results in
+# doc/crossings.rst)
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_res_high,fast_cold_res_low,vdda_low_vddd_high,vdda_high_vddd_low
+
+crossings: all
+	signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(SIGNOFF_JOBS)
+	$(call run_benches,crossings/crossings.toml,--corner $(CROSSINGS) --samples 2)
 
 # operating points of the headroom table, at typical and slow_cold
 headroom: all
 	signoff sim signoff/posvid.toml headroom --corner tt --schematic
 	signoff sim signoff/posvid.toml headroom --corner slow_cold --schematic
 
+# every configuration, each to its verdict, before the loop reports
 signoff: all
-	@for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; done
+	@failed=""; \
+	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; done; \
+	if [ -n "$$failed" ]; then echo "Configurations that failed:$$failed"; exit 1; fi
 
 # CPU time of each bench's runs at tt in the last signoff run
 cpu-times:
 	$(PYTHON) tools/cpu_times.py build/signoff/posvid tt
 
-test: all generated unit signoff
+test: packages all generated unit signoff
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
