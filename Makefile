@@ -10,9 +10,10 @@ SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all packages netlists generated unit sim crossings headroom signoff cpu-times test clean
 
-all: cosim netlists
+all: cosim netlists layout
 
 include mk/cosim.mk
+include mk/layout.mk
 
 netlists: $(GENERATED)
 

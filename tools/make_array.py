@@ -69,6 +69,11 @@ def main():
     lines += [unit(row, col, "nl1", "VBP") for row, col in LSB_UNITS["lsb1"]]
     lines += [unit(row, col, "VDDA", "VDDA", note="spare, off") for row, col in LSB_UNITS["off"]]
 
+    lines += ["", "* cascode strip dummies, one at each end"]
+    lines += [f"xcd_{end} VDDA VDDA VDDA VDDA {CASCODE} w={CASCODE_W['unary']:g} l={CASCODE_L:g} "
+              f"{junctions(CASCODE_W['unary'])} $ unary cascode size, so the end cascodes see the same neighbours"
+              for end in ("bottom", "top")]
+
     ring = [(row, col) for row in range(-1, GRID + 1) for col in range(-1, GRID + 1)
             if row in (-1, GRID) or col in (-1, GRID)]
     lines += ["", "* dummy ring, named by frame position (grid + 1)"]

@@ -6,14 +6,14 @@ import pathlib
 UNARY = 63
 TOP = pathlib.Path(__file__).resolve().parent.parent / "spice" / "posvid_dac.spice"
 
-# Estimated wire loads, in farads, until the array is drawn and extracted
+# Estimated wire loads, in farads, of routes that no drawn block contains. The VBP and VBC grids
+# and the n_p tracks come from the array's extraction.
 WIRES = {
-    "VBP": ("0.3p", "gate grid over the 16x16 array"),
-    "VBC": ("0.3p", "cascode gate grid over the array"),
+    "VHOLD": ("50f", "hold line along the 65 switch cells"),
     "IOUT": ("0.1p", "output bus past 65 switch pairs"),
     "IOUTB": ("0.1p", "output bus past 65 switch pairs"),
 }
-CELL_WIRE = ("15f", "about 80 um from a cascode drain to its switch pair")
+CELL_WIRE = ("15f", "about 80 um from the cascode strip's pins to the switch row")
 DRIVE_WIRE = ("10f", "about 60 um from the logic to a driver")
 
 
@@ -34,7 +34,7 @@ def main():
         "* switch cells, unary by position, then LSB0 and LSB1",
     ]
     lines += [f"xsw{p} VDDA VSS {drive} {source} IOUT IOUTB VHOLD posvid_switch" for p, (drive, source) in enumerate(zip(drives, sources))]
-    lines += ["", "* estimated wire loads", "* Plain capacitors stand for metal, for which the kit has no device; they go once the array is extracted."]
+    lines += ["", "* estimated wire loads", "* Plain capacitors stand for metal, for which the kit has no device."]
     lines += [f"cw_{net.lower()} {net} VSS {value} $ {reason}" for net, (value, reason) in WIRES.items()]
     lines += [f"cw_{net.lower()} {net} VSS {CELL_WIRE[0]}" for net in sources]
     lines += [f"cw_{net.lower()} {net} VSS {DRIVE_WIRE[0]}" for net in drives]
