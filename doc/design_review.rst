@@ -2,11 +2,16 @@ Design review
 =============
 
 The plan was reviewed once before design work started, by working concrete cases through it at the
-worst corner. Ten faults were found. The plan carries each fix, and this table says how the first
-whole circuit follows it and which test or run covers it. "CI" means ``signoff run
-signoff/posvid.toml`` as ``.ci/run`` calls it, which runs every bench at tt, slow_cold and fast_hot
-with the fixed-seed mismatch draws that each row asks for. Every figure here and in the runs comes
-from the schematic with estimated wire loads; nothing is drawn yet.
+worst corner. Ten faults were found. The plan carries each fix, and the first table says how the
+design follows it and which test or run covers it. The first whole circuit was then read once more
+(R11 to R15), and so was the plan of the drawn array (R16 to R18). "CI" means ``signoff run`` on
+signoff/posvid.toml and signoff/posvid_array.toml as ``.ci/run`` calls it, which runs every bench
+at tt, slow_cold and fast_hot with the fixed-seed mismatch draws that each row asks for. Since the
+array was drawn, every bench simulates it extracted (capacitance only), with the bias, switches and
+loads as schematics with estimated wire loads.
+
+The plan
+--------
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +105,97 @@ from the schematic with estimated wire loads; nothing is drawn yet.
      - Threatens CI
      - Linearity is one ngspice session with a warm-started DC sweep of the code. Transient rows
        use two samples a corner and limit the time step to 1 ns. Logic outputs go through kit
-       buf_1 cells. signoff runs two simulations at a time, the CI machine's size (design note on
-       the CI bench time-outs).
+       buf_1 cells. signoff runs as many simulations at once as the CPUs shown (R15).
      - ``.ci/run`` prints its wall time, and the README's table of CPU time gives one run of each
-       bench at tt. Every bench is within its budget at tt. A linearity run at slow_cold takes 2.1 to
-       2.5 CPU minutes, over its 1.5-minute budget (see the README).
+       bench at tt. A linearity run at slow_cold is over its 1.5-minute budget (see R11 and the
+       README).
+
+The first whole circuit
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Test or run that covers it
+   * - R11
+     - Step bench at tt, cell 55: nothing loaded the NMOS follower, so the off gate crept to
+       1.78 V, the falling gate swung the whole supply into CS and the midscale glitch was 3.8 to
+       4.2 pV·s against the 2 pV·s stretch row. In DC the off gate was held by leakage alone.
+     - Degrades glitch, CI time
+     - Each buffer output has a hold sink (nfet_01v8, W/L = 0.42/1) on a new port VHOLD, which
+       the bias block makes from one array unit on VBP into ten sink copies, so every sink takes
+       0.1 uA. The off gate now sits near VDDA - Vth, about 0.1 V above CS at code 255 and
+       slow_cold (design note on the off gate hold).
+     - The step bench prints ``off_gate_v`` just before each edge and ``glitch_pvs`` at every
+       corner in CI. The linearity sweep at slow_cold still falls back to gmin stepping at about
+       100 of 256 points, half as many as before, and stays over its CPU budget (design note on
+       the linearity sweep's gmin stepping).
+   * - R12
+     - Wake bench at slow_cold: IOUT rose to 10.4 mV (4.4 LSB) while the code was held at zero,
+       as the CS nodes charged from 0 V and coupled through the IOUT switches' drain junctions.
+     - Minor
+     - Each switch is two 2 um fingers around a shared drain, which halves the drain junction.
+       The rest comes through the IOUT switch's gate, which follows its well. What is left is
+       stated in the README (design note on the held-at-zero excursion).
+     - The wake bench prints ``held_excursion_lsb`` at every corner in CI, and at each crossing
+       (doc/crossings.rst).
+   * - R13
+     - ``make sim`` stopped after the linearity bench, because ``signoff sim`` exits 1 while a
+       row has no figure.
+     - Blocks the main command
+     - ``make sim`` runs every bench, then names each bench whose run failed or left a row
+       unmeasured, and exits 1 only then.
+     - ``make sim`` in a fresh clone.
+   * - R14
+     - ``make test`` needed pytest, which the machine image lacks.
+     - Blocks the test command
+     - ``make test`` first installs the packages of requirements.txt.
+     - ``.ci/run`` in a fresh clone, which no longer installs Python packages itself.
+   * - R15
+     - CI ran two simulations at a time on a machine that shows 8 CPUs.
+     - Threatens the 30-minute aim
+     - ``SIGNOFF_JOBS`` defaults to ``nproc``, and ``.ci/run`` prints the count.
+     - ``.ci/run``'s printed wall time, in the README.
+
+The drawn array
+---------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Test or run that covers it
+   * - R16
+     - An ungated hold path conducts in power-down, where every GA is held high: about 20 nA a
+       node at fast_hot, 1.3 uA over 65 cells against the 1 uA row.
+     - Blocks powerdown_current at fast_hot
+     - In power-down the VBP clamp turns off the unit that feeds VHOLD, and a clamp gated by PD
+       holds VHOLD at VSS, so the sinks only leak.
+     - The powerdown bench prints ``ihold_ua``, the drain current of all 130 sinks, and the
+       powerdown_current row at 125 C in CI.
+   * - R17
+     - A quad placed by rank instead of index, or two swapped n_p tracks, passes DRC, LVS and the
+       mismatch run, while the sequence no longer cancels gradients.
+     - Degrades margin, hides the design's technique
+     - layout/posvid_array.py places quad p = 8r + c at grid rows 2r and 2r + 1 and columns 2c
+       and 2c + 1, and routes its track straight to cascode p.
+     - tests/test_placement.py reads the GDS with klayout.db, finds every unit's channel and the
+       cascode output that its drain reaches, and compares them with the assignment that it
+       parses from spice/posvid_array.spice. The planted fault swapped_tracks (the tracks of
+       cells 9 and 10 exchanged) passes DRC and LVS and is caught by that test in CI.
+   * - R18
+     - Removing posvid_dac's CS wire loads with the array's would leave out the route from the
+       array's edge to the switch row, about 40 % of the CS node.
+     - Degrades margin
+     - posvid_dac keeps 15 fF on every CS and CL line for that route, and drops only the VBP and
+       VBC grid estimates, which the extraction now covers.
+     - The step bench in CI, on the extracted array with the route estimate in place.

@@ -34,93 +34,145 @@ It is specified from -40 to 125 C on a 1.62 to 1.98 V supply.
 
 | Block | Source | Ports, in order |
 |---|---|---|
-| posvid_bias | spice/posvid_bias.spice | VDDA VSS IREF PD VBP VBC |
-| posvid_array | spice/posvid_array.spice (written by tools/make_array.py) | VDDA VBP VBC CS0 ... CS62 CL0 CL1 |
-| posvid_switch | spice/posvid_switch.spice | VDDA VSS D CS IOUT IOUTB |
+| posvid_bias | spice/posvid_bias.spice | VDDA VSS IREF PD VBP VBC VHOLD |
+| posvid_array | spice/posvid_array.spice (written by tools/make_array.py), drawn by layout/posvid_array.py | VDDA VBP VBC CS0 ... CS62 CL0 CL1 |
+| posvid_switch | spice/posvid_switch.spice | VDDA VSS D CS IOUT IOUTB VHOLD |
 | posvid_load | spice/posvid_load.spice | IOUT IOUTB VSS |
 | posvid_dac | spice/posvid_dac.spice (written by tools/make_dac.py) | VDDA VSS IREF PD D0 ... D64 IOUT IOUTB |
 | posvid_logic | rtl/posvid_logic.sv | clk pd code[7:0] ready cells[64:0] |
 | posvid_logic_cosim | rtl/posvid_logic_cosim.sv | in[9:0] = {code, pd, clk}, out2, out1, out0 = {cells, ready} |
 
-posvid_dac holds the estimated wire loads, so a drawn block can replace its leaf without them. The
-two generated netlists are committed, and `make test` fails when they differ from what their
-generators write.
+posvid_dac holds the estimated wire loads of the routes that no drawn block contains (the CS and
+CL lines from the array's edge to the switch row, VHOLD, IOUT, IOUTB and the drive pins). The two
+generated netlists are committed, and `make test` fails when they differ from what their generators
+write.
+
+VHOLD sets the high level of the driver buffers. Without a load, an NMOS follower keeps charging
+its gate in subthreshold for microseconds, and the off gate crept up to VDDA. Each buffer output
+therefore has a 0.1 uA sink on VHOLD, which the bias block turns off in power-down.
+
+## Drawn array
+
+The unit sources, their cascodes and the dummies are drawn by layout/posvid_array.py, one
+klayout.db script (`make layout` writes build/layout/posvid_array.gds). The 256 units sit on a
+16x16 grid at a pitch of 6.25 um by 8.12 um, all in one orientation, inside a ring of 68 dummies
+and one n-well on VDDA, with a tap in every unit. Unary cell p = 8r + c is the quad at grid rows 2r
+and 2r + 1 and columns 2c and 2c + 1. The 65 lvt cascodes stand in a strip on the left, with a
+dummy at each end, and each quad's drains run straight on their own met2 track to their cascode.
+The CS and CL pins are on the strip's outer edge, facing the switch row.
+
+![posvid_array layout](doc/posvid_array_layout.png)
+
+signoff/posvid_array.toml signs the array off on its own: DRC in Magic's full rules and the kit's
+KLayout deck, LVS by netgen, capacitance extraction, and the INL row with the extracted array at
+every corner. In signoff/posvid.toml every bench simulates the extracted array. LVS can't see where
+a quad sits, so tests/test_placement.py reads the GDS and checks every unit's position and the
+cascode that its drain reaches against the schematic.
 
 ## Results
 
-Every figure below comes from the schematic (with junction areas and estimated wire loads), since
-no block is drawn yet. Each is the worst value over the corners and fixed-seed mismatch samples that
-its row asks for, as printed by the CI run named under the table. "Listed" means the row is in
-signoff/pending with its reason.
+Every figure below comes from the extracted array (capacitance only, from Magic) with the bias,
+switches and loads as schematics with junction areas and estimated wire loads, and the logic
+through d_cosim. signoff prints these rows as "met on the schematic", because three of the four
+blocks are not drawn. Each figure is the worst value over the corners and fixed-seed mismatch
+samples that its row asks for, as printed by the CI run named under the table. "Listed" means the
+row is in signoff/pending with its reason.
 
 | Row | Specification's limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| inl | at most 0.7 LSB | 0.325 LSB | slow_cold, sample 4 | met |
-| dnl | at most 0.4 LSB | 0.186 LSB | fast_hot, sample 3 | met |
-| carry_settle | at most 80 ns | 10.47 ns | slow_cold, sample 2 | met |
-| wake | at most 0.5 LSB | 0.0157 LSB | slow_cold, sample 2 | met |
+| inl | at most 0.7 LSB | 0.373 LSB | slow_cold, sample 4 | met |
+| dnl | at most 0.4 LSB | 0.170 LSB | slow_cold, sample 3 | met |
+| carry_settle | at most 80 ns | 8.87 ns | slow_cold, sample 1 | met |
+| wake | at most 0.5 LSB | 0.0002 LSB | tt, sample 1 | met |
 | ready_cycles | exactly 12 cycles | 12 | every corner and sample | met |
-| powerdown_current | at most 1 uA at 125 C | 0.0473 uA | fast_hot at 125 C, sample 1 | met |
-| active_current | at most 0.7 mA at tt | 0.347 mA | tt, sample 2 | met |
-| function_typical | at most 1 LSB | 0.0289 LSB | tt | met |
-| function | at most 1 LSB | 0.182 LSB | fast_hot | met |
-| fullscale | 0.57 to 0.63 V at tt | 0.5966 V | tt | met |
+| powerdown_current | at most 1 uA at 125 C | 0.0490 uA | fast_hot at 125 C, sample 2 | met |
+| active_current | at most 0.7 mA at tt | 0.356 mA | tt, sample 2 | met |
+| function_typical | at most 1 LSB | 0.0233 LSB | tt | met |
+| function | at most 1 LSB | 0.0282 LSB | fast_hot | met |
+| fullscale | 0.57 to 0.63 V at tt | 0.5965 V | tt | met |
 | model_agreement | at most 0.1 LSB | no figure | | listed: the model is not built |
 | logic_bench, logic_reset | no failures, no unknown outputs | no figure | | listed: the logic bench is not built |
 | flow_period, flow_derate, four slacks, route_violations | period at most 100 ns, derate at least 5 %, slacks at least 0, no violations | no figure | | listed: the flow is not built |
-| glitch (stretch) | at most 2 pV·s | 4.16 pV·s | tt, sample 1 | missed, listed (2.49 to 4.16 over all runs) |
+| glitch (stretch) | at most 2 pV·s | 0.138 pV·s | fast_hot, sample 1 | met |
 | sfdr (stretch) | at least 58 dBc | no figure | | listed: the spectrum bench is not built |
+| posvid_array inl | at most 0.7 LSB | 0.373 LSB | slow_cold, sample 4 | listed (see below) |
 
-Run: `.ci/run` in a fresh clone of commit 183e99d on 2026-12-22, whose `signoff run
-signoff/posvid.toml` ended SIGNOFF OPEN (CI wall time 1249 s with two simulations at a time). The
-corners are tt, slow_cold and fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at
-each.
+The drawn array's own configuration passes DRC in both decks, LVS and extraction, and its
+planted fault is caught. Its area is 18450 um² (129.2 um by 142.8 um, with the cascode strip and
+the dummy ring), and the largest extracted capacitance on an n_p node is 20.9 fF. signoff fails
+its inl row, because its analog kind asks for a layout of every block that the linearity bench
+simulates, and the plan keeps the bias, switches and loads as schematics. That row is listed with
+a reason that starts with "tool:". signoff's own item inl/schematic measures the same figure with
+the array extracted and is met. The figures of that configuration equal the inl row above.
+
+Other figures of the same run, worst over corners and samples: the off switch gate sits at 0.80 to
+1.28 V just before an edge, the gates cross at 0.088 V or below, the least cascode VSD through the
+carry is 0.62 V, and the 130 hold sinks draw 1.1 nA in power-down at fast_hot and 125 C.
+
+While the sequencer holds the code at zero after PD falls, IOUT still rises briefly, by 3.05 LSB
+(7.2 mV) at slow_cold, 2.36 LSB at tt and 1.03 LSB at fast_hot, 230 to 290 ns after PD falls.
+The units' wake charges every CS node, which reaches IOUT through the off IOUT switches
+(doc/notes/wake-held-excursion.md). The rail's loop filters a short pulse like this one, but the
+output is not at zero while it lasts.
+
+Run: `.ci/run` in a fresh clone of commit 3ea0c51 on 2026-12-22 (CI wall time 868 s, 8
+simulations at a time on 8 CPUs). The corners are tt, slow_cold and fast_hot, and the mismatch rows
+run 2 or 4 fixed-seed samples at each. doc/crossings.rst has every bench at six crossings of the
+ranges outside these corners.
 
 ### CPU time
 
-One run of each bench at tt, from ngspice's own analysis time in the same CI run (`make cpu-times`
-prints this table from the last signoff run). Our budget is 1.5 minutes for linearity and 3 minutes
-or less for each transient bench.
+One run of each bench at tt, from ngspice's own analysis time in the same CI run, with eight runs
+at once (`make cpu-times` prints this table from the last signoff run). The budgets are the
+plan's: 2.5 minutes for linearity with the extracted array, and the transient benches' own.
 
 | Bench | Runs at tt | CPU a run (min) | Budget (min) |
 |---|---|---|---|
-| linearity | 4 | 1.0 to 1.2 | 1.5 |
-| step | 2 | 0.8 to 0.9 | 2.5 |
-| wake | 2 | 0.9 to 1.0 | 2.5 |
-| walk | 1 | 1.3 | 3 |
-| powerdown | 2 | 0.3 | 1 |
-| active | 2 | 1.0 | 2 |
+| linearity | 4 | 1.7 to 2.0 | 2.5 |
+| step | 2 | 1.6 to 1.8 | 2.5 |
+| wake | 2 | 2.0 | 2.5 |
+| walk | 1 | 2.2 | 3 |
+| powerdown | 2 | 0.7 to 0.9 | 1 |
+| active | 2 | 2.3 to 2.5 | 2 |
 
-Every bench is within its budget at tt. A linearity run at slow_cold is not: it took 2.3 to 2.5 CPU
-minutes in the same CI run, because ngspice falls back to gmin stepping at most points of the sweep
-there (see doc/notes/ci-bench-timeouts.md).
+The active bench is over its budget. Run two at a time on the same machine it took 2.0 to 2.1 CPU
+minutes, with the extracted array and with the schematic array alike, so the extraction does not
+account for it. The repaired driver added 260 devices to the switch cells, and the step bench
+grew by about a quarter with it. A linearity run at slow_cold took 2.7 to 3.1 CPU minutes, because
+ngspice still falls back to gmin stepping at about 100 of the 256 sweep points there
+(doc/notes/linearity-gmin-stepping.md).
 
 ## Use
 
 On a fresh machine, from the project's root:
 
-- `make sim` runs the whole circuit at typical, every bench once, and prints its figures.
-- `make test` is what CI runs: it builds the d_cosim library and the generated netlists from
-  source, runs the unit tests, runs `signoff run` on each configuration in signoff/, and prints
-  signoff/pending.
+- `make sim` runs the whole circuit at typical, every bench once, and prints its figures. It
+  ends by naming each bench whose run failed or left a row without a figure, and fails only then.
+- `make test` is what CI runs: it installs the Python packages of requirements.txt, builds the
+  d_cosim library, the generated netlists and the array's GDS from source, runs the unit tests,
+  runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-`make headroom` prints the operating points of the headroom table at tt and slow_cold. The benches
-of single blocks in benches/blocks/ are run by hand with ngspice while designing.
+`make crossings` runs every bench at six crossings of the specification's ranges outside the
+sign-off corners (doc/crossings.rst). `make headroom` prints the operating points of the headroom
+table at tt and slow_cold. `make layout-picture` redraws the layout picture. The benches of single
+blocks in benches/blocks/ are run by hand with ngspice while designing.
 
-`make test` runs two simulations at a time (`SIGNOFF_JOBS=2`), which is the CI machine's size. On
-a larger machine, `make test SIGNOFF_JOBS=8` is faster.
+signoff runs as many simulations at once as the machine shows CPUs (`SIGNOFF_JOBS`, default
+`nproc`).
 
 ## Tools
 
-The project needs ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, GNU Make,
-Python 3 with NumPy and pytest, the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the
+The project needs ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Magic, Netgen,
+KLayout with a Python that carries its module (`$PYTHON_EXE`), GNU Make, Python 3 with the packages
+of requirements.txt (NumPy, pytest and klayout), the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the
 project's sign-off command, installed on the machine. It judges every row of the specification
 from the benches, and only a run whose last line reads SIGNOFF PASS is signed off. Until every row
 and part is built and met, it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
 ## Documents
 
-- doc/design_review.rst: the review findings on the plan, how the design follows each, and the
-  test or run that covers it.
+- doc/design_review.rst: the review findings on the plan, the first circuit and the drawn array,
+  how the design follows each, and the test or run that covers it.
+- doc/crossings.rst: every bench at the crossings of the specification's ranges.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.
 - signoff/pending: every row not met, with its best figure, and every part not built yet.
