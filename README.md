@@ -115,10 +115,11 @@ The units' wake charges every CS node, which reaches IOUT through the off IOUT s
 (doc/notes/wake-held-excursion.md). The rail's loop filters a short pulse like this one, but the
 output is not at zero while it lasts.
 
-Run: `.ci/run` in a fresh clone of commit 3ea0c51 on 2026-12-22 (CI wall time 868 s, 8
-simulations at a time on 8 CPUs). The corners are tt, slow_cold and fast_hot, and the mismatch rows
-run 2 or 4 fixed-seed samples at each. doc/crossings.rst has every bench at six crossings of the
-ranges outside these corners.
+Run: `.ci/run` in a fresh clone of commit b19e2b7 on 2026-12-22, which ended with both
+configurations SIGNOFF OPEN (CI wall time 932 s, 8 simulations at a time on 8 CPUs). The corners are
+tt, slow_cold and fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. An earlier
+run, on 3ea0c51, gave the same figure for every row. doc/crossings.rst has every bench at six
+crossings of the ranges outside these corners.
 
 ### CPU time
 
@@ -128,18 +129,21 @@ plan's: 2.5 minutes for linearity with the extracted array, and the transient be
 
 | Bench | Runs at tt | CPU a run (min) | Budget (min) |
 |---|---|---|---|
-| linearity | 4 | 1.7 to 2.0 | 2.5 |
-| step | 2 | 1.6 to 1.8 | 2.5 |
-| wake | 2 | 2.0 | 2.5 |
-| walk | 1 | 2.2 | 3 |
-| powerdown | 2 | 0.7 to 0.9 | 1 |
-| active | 2 | 2.3 to 2.5 | 2 |
+| linearity | 4 | 2.1 to 2.8 | 2.5 |
+| step | 2 | 2.4 to 2.6 | 2.5 |
+| wake | 2 | 2.2 | 2.5 |
+| walk | 1 | 2.1 | 3 |
+| powerdown | 2 | 0.7 | 1 |
+| active | 2 | 2.0 to 2.1 | 2 |
 
-The active bench is over its budget. Run two at a time on the same machine it took 2.0 to 2.1 CPU
-minutes, with the extracted array and with the schematic array alike, so the extraction does not
-account for it. The repaired driver added 260 devices to the switch cells, and the step bench
-grew by about a quarter with it. A linearity run at slow_cold took 2.7 to 3.1 CPU minutes, because
-ngspice still falls back to gmin stepping at about 100 of the 256 sweep points there
+The CPU time of a run depends on what else the machine runs. In the earlier run named above the same
+benches took 1.7 to 2.0 (linearity), 1.6 to 1.8 (step) and 2.3 to 2.5 (active) minutes, and two
+active runs alone took 2.0 to 2.1 minutes, with the extracted array and with the schematic array
+alike. So the extraction does not account for the growth since the first circuit. The repaired
+driver added 260 devices to the switch cells, and the step bench grew by about a quarter with it.
+The linearity bench, the step bench and the active bench are at or over their budgets in one or
+both runs. A linearity run at slow_cold took 3.5 to 4.3 CPU minutes, because ngspice still falls
+back to gmin stepping at about 100 of the 256 sweep points there
 (doc/notes/linearity-gmin-stepping.md).
 
 ## Use
