@@ -2,7 +2,8 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := linearity step wake walk powerdown active
+ANALOG_BENCHES := linearity step wake walk powerdown active
+BENCHES := $(ANALOG_BENCHES) spectrum logic flow
 GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
 
 # Simulations that signoff runs at once: one for each CPU that the machine shows
@@ -14,6 +15,8 @@ all: cosim netlists layout
 
 include mk/cosim.mk
 include mk/layout.mk
+include mk/logic.mk
+include mk/model.mk
 
 netlists: $(GENERATED)
 
@@ -36,11 +39,11 @@ packages:
 unit: packages
 	$(PYTHON) -m pytest -q tests
 
-# Runs every bench of $(BENCHES) with signoff sim CONFIG and the options given, then names each
-# bench whose run failed or left one of its rows without a figure (signoff exits 1 on either).
+# Runs each bench of a list with signoff sim CONFIG and the options given, then names each bench
+# whose run failed or left one of its rows without a figure (signoff exits 1 on either).
 define run_benches
 	@failed=""; \
-	for bench in $(BENCHES); do \
+	for bench in $(3); do \
 	  signoff sim $(1) $$bench $(2) -j $(SIGNOFF_JOBS) || failed="$$failed $$bench"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "Benches that failed or left a row unmeasured:$$failed"; exit 1; fi; \
@@ -49,7 +52,7 @@ endef
 
 # whole circuit at typical, every bench once
 sim: all
-	$(call run_benches,signoff/posvid.toml,--corner tt)
+	$(call run_benches,signoff/posvid.toml,--corner tt,$(BENCHES))
 
 # Crossings of the supply, temperature, process and resistor ranges outside the sign-off corners,
 # each bench with two fixed-seed mismatch samples where a row asks for any (results in
@@ -58,7 +61,7 @@ CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_res_high,fast_cold_res_low,vdd
 
 crossings: all
 	signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(SIGNOFF_JOBS)
-	$(call run_benches,crossings/crossings.toml,--corner $(CROSSINGS) --samples 2)
+	$(call run_benches,crossings/crossings.toml,--corner $(CROSSINGS) --samples 2,$(ANALOG_BENCHES))
 
 # operating points of the headroom table, at typical and slow_cold
 headroom: all
