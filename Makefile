@@ -9,7 +9,7 @@ GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages netlists generated unit sim crossings headroom signoff cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings headroom signoff plots cpu-times test clean
 
 all: cosim netlists layout
 
@@ -73,6 +73,12 @@ signoff: all
 	@failed=""; \
 	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; done; \
 	if [ -n "$$failed" ]; then echo "Configurations that failed:$$failed"; exit 1; fi
+
+# Datasheet plots and its table of rows, from the last signoff run (the plots are committed)
+plots:
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_datasheet.py build/signoff/posvid
+	$(PYTHON) tools/datasheet_rows.py build/signoff/posvid
 
 # CPU time of each bench's runs at tt in the last signoff run
 cpu-times:

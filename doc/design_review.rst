@@ -4,7 +4,9 @@ Design review
 The plan was reviewed once before design work started, by working concrete cases through it at the
 worst corner. Ten faults were found. The plan carries each fix, and the first table says how the
 design follows it and which test or run covers it. The first whole circuit was then read once more
-(R11 to R15), and so was the plan of the drawn array (R16 to R18). "CI" means ``signoff run`` on
+(R11 to R15), and so was the plan of the drawn array (R16 to R18). Last, the drawn and extracted
+design was read by a reviewer who had no part in it and got only the specification, the plan and
+the landed circuit (R19 to R21). "CI" means ``signoff run`` on
 signoff/posvid.toml and signoff/posvid_array.toml as ``.ci/run`` calls it, which runs every bench
 at tt, slow_cold and fast_hot with the fixed-seed mismatch draws that each row asks for. Since the
 array was drawn, every bench simulates it extracted (capacitance only), with the bias, switches and
@@ -199,3 +201,65 @@ The drawn array
      - posvid_dac keeps 15 fF on every CS and CL line for that route, and drops only the VBP and
        VBC grid estimates, which the extraction now covers.
      - The step bench in CI, on the extracted array with the route estimate in place.
+
+The drawn and extracted design
+------------------------------
+
+The reviewer read the netlists, the layout script and the benches, and ran the benches nominally
+(no mismatch) on the extracted array at tt, slow_cold, fast_hot and ss at 1.62 V and 125 C, with
+probe copies of the wake deck. It found one fault, one smaller effect of the same cause and one
+assumption to state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - R19
+     - Code 255 held, PD falling in mid-cycle: about 280 ns after PD falls, while every cell is
+       still on IOUTB, the cascodes turn on as VBC falls through about 0.75 V and every CS node
+       jumps from 0.01 to 0.56 V in about 15 ns. It reaches IOUT through the off IOUT switches'
+       drain junctions and their gates, which follow the well. IOUT rises by 7.3 mV (3.0 LSB) at
+       slow_cold, 2.3 LSB at tt and 1.0 LSB at fast_hot. A probe copy with the switch wells on
+       VDDA gave 0.04 LSB.
+     - Minor (R12 again, now with its mechanism)
+     - None in this stage. Wells on VDDA cost the headroom that R2 bought. A shunt from IOUT to
+       VSS while READY is low needs READY in the analog blocks and a port on the load, which is a
+       change of the architecture with its own review. Slowing VBC by the tenfold that the
+       coupling needs would push the cascodes' turn-on past READY. The excursion is stated in the
+       README and the datasheet, and listed in signoff/pending.
+     - The wake bench prints ``held_excursion_lsb`` at every corner in CI, and at each crossing
+       (doc/crossings.rst).
+   * - R20
+     - ss, 1.62 V, 125 C, resistors high, codes 252 and 254: LSB0 steers to IOUTB and its CS sits
+       at 0.23 V while IOUT is at 0.70 V, so the off IOUT switch's drain junction to its well is
+       forward biased by 0.47 V and takes 20 to 45 nA from IOUT (0.02 to 0.04 LSB). In silicon
+       that junction is also the emitter of a vertical PNP to the substrate, which the kit's
+       model leaves out. The model's own agreement runs show the same feed across the outputs at
+       fast_hot (design note on the model's output conductance).
+     - Minor
+     - None: the wells on CS are R2's headroom fix. The effect is inside every transistor figure
+       of linearity, and it is the 0.01 to 0.018 LSB that the model leaves out at fast_hot.
+     - The linearity rows at fast_hot in CI, and linearity at slow_hot_res_high among the
+       crossing runs (INL 0.19 LSB there).
+   * - R21
+     - In power-down the IREF clamp sinks the reference's 10 uA to VSS. The powerdown row is met
+       because the testbench feeds IREF from a supply of its own, as the plan puts it. If the
+       chip's reference ran from VDDA, the sleep current of VDDA would be about 10.1 uA.
+     - Assumption to state
+     - The datasheet states that IREF's 10 uA is not counted in VDDA and keeps flowing in power
+       down unless the chip turns its reference off.
+     - The powerdown bench, whose harness (benches/macro.spice) feeds IREF from its own 3.3 V
+       supply through 100 MOhm.
+
+Checked and sound by the same reviewer: headroom at code 255 (least cascode margin 0.23 V, at ss,
+1.62 V and 125 C); the carry step at slow_cold, fast_hot and ss at 125 C (8.4 to 10.0 ns, gates
+crossing at 0.077 V or below, least cascode VSD 0.62 V); wake error and READY on the 12th edge;
+power-down at 125 C with VDDD 0.1 V below VDDA; the extracted n_p wiring (12.0 to 20.9 fF), CS
+inside the array (3.1 to 3.4 fF) and the coupling from CS to the next cell's n_p (1.46 fF,
+recovered in about 0.4 ns); and INL of at most 0.063 LSB for 0.58 % linear and quadratic
+gradients through the rank table and the drawn unit positions.

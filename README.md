@@ -41,6 +41,7 @@ It is specified from -40 to 125 C on a 1.62 to 1.98 V supply.
 | posvid_dac | spice/posvid_dac.spice (written by tools/make_dac.py) | VDDA VSS IREF PD D0 ... D64 IOUT IOUTB |
 | posvid_logic | rtl/posvid_logic.sv | clk pd code[7:0] ready cells[64:0] |
 | posvid_logic_cosim | rtl/posvid_logic_cosim.sv | in[9:0] = {code, pd, clk}, out2, out1, out0 = {cells, ready} |
+| posvid_model | rtl/posvid_model.sv | clk pd code[7:0] ready iout ioutb, and the parameters below |
 
 posvid_dac holds the estimated wire loads of the routes that no drawn block contains (the CS and
 CL lines from the array's edge to the switch row, VHOLD, IOUT, IOUTB and the drive pins). The two
@@ -50,6 +51,31 @@ write.
 VHOLD sets the high level of the driver buffers. Without a load, an NMOS follower keeps charging
 its gate in subthreshold for microseconds, and the off gate crept up to VDDA. Each buffer output
 therefore has a 0.1 uA sink on VHOLD, which the bias block turns off in power-down.
+
+## Model
+
+posvid_model is the macro as a real-number SystemVerilog model. Its digital half is posvid_logic
+itself, so the switching sequence exists once, in the RTL. Each cell q gives its one-hot current
+I_q, less its output conductance g_q times the rise of its output above the one-hot level V_q, and
+each output then settles at V = R (L + sum of I_q + g_q V_q) / (1 + R sum of g_q) over the cells
+steered to it, with R the load and L the array's leakage into it. A graded and a symmetrical array
+error can be added (both off by default), and an output pole for the spectrum.
+
+The linearity bench measures these parameters in the same ngspice session as its 256-code sweep
+(each cell alone, every cell off, and the output characteristic under a stepped load current), runs
+the model over the same codes, and prints model_inl_lsb and model_diff_lsb. The spectrum bench
+plays a coherent 998.5 kHz tone at 10 MS/s through the model and prints its SFDR. `make study`
+compares the INL yield of our sequence with three reference sequences on the model
+(doc/sequence_study.rst).
+
+## Logic
+
+posvid_logic has a self-checking testbench (benches/logic/) that runs in Verilator and Icarus
+against a table built apart from the RTL, an Icarus reset test on the RTL and on the synthesised
+netlist, and a sweep of PD's fall across a clock edge on the synthesised netlist with the flow's
+delays. flow/run.sh takes it through the kit's stock OpenROAD flow on sky130hd, timed at the kit's
+ss_100C_1v60 and ff_n40C_1v95 libraries with a 100 ns clock and a 5 % derate. The kit has no 125 C
+library, so the slow corner is the 100 C one.
 
 ## Drawn array
 
@@ -90,11 +116,14 @@ row is in signoff/pending with its reason.
 | function_typical | at most 1 LSB | 0.0233 LSB | tt | met |
 | function | at most 1 LSB | 0.0282 LSB | fast_hot | met |
 | fullscale | 0.57 to 0.63 V at tt | 0.5965 V | tt | met |
-| model_agreement | at most 0.1 LSB | no figure | | listed: the model is not built |
-| logic_bench, logic_reset | no failures, no unknown outputs | no figure | | listed: the logic bench is not built |
-| flow_period, flow_derate, four slacks, route_violations | period at most 100 ns, derate at least 5 %, slacks at least 0, no violations | no figure | | listed: the flow is not built |
+| model_agreement | at most 0.1 LSB | 0.018 LSB | fast_hot, sample 3 | met |
+| logic_bench, logic_reset | no failures, no unknown outputs | 0 and 0 | | met |
+| flow_period, flow_derate | period at most 100 ns, derate at least 5 % | 100 ns, 5 % | | met |
+| setup_slack_slow, hold_slack_slow | at least 0 | 2.479 ns, 0.496 ns | ss_100C_1v60 | met |
+| setup_slack_fast, hold_slack_fast | at least 0 | 3.785 ns, 0.107 ns | ff_n40C_1v95 | met |
+| route_violations | none | 0 | | met |
 | glitch (stretch) | at most 2 pV·s | 0.138 pV·s | fast_hot, sample 1 | met |
-| sfdr (stretch) | at least 58 dBc | no figure | | listed: the spectrum bench is not built |
+| sfdr (stretch) | at least 58 dBc | 67.4 dBc | tt, model | met |
 | posvid_array inl | at most 0.7 LSB | 0.373 LSB | slow_cold, sample 4 | listed (see below) |
 
 The drawn array's own configuration passes DRC in both decks, LVS and extraction, and its
@@ -156,8 +185,10 @@ On a fresh machine, from the project's root:
   d_cosim library, the generated netlists and the array's GDS from source, runs the unit tests,
   runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-`make crossings` runs every bench at six crossings of the specification's ranges outside the
-sign-off corners (doc/crossings.rst). `make headroom` prints the operating points of the headroom
+`make crossings` runs every analog bench at six crossings of the specification's ranges outside
+the sign-off corners (doc/crossings.rst). `make study` runs the sequence study on the model, `make
+plots` redraws the datasheet's plots from the last signoff run, and `make logic-bench` and `make
+flow` run the logic's benches and its flow outside signoff. `make headroom` prints the operating points of the headroom
 table at tt and slow_cold. `make layout-picture` redraws the layout picture. The benches of single
 blocks in benches/blocks/ are run by hand with ngspice while designing.
 
@@ -167,8 +198,10 @@ signoff runs as many simulations at once as the machine shows CPUs (`SIGNOFF_JOB
 ## Tools
 
 The project needs ngspice 45 with its `vlnggen` script, Verilator, Icarus Verilog, Magic, Netgen,
-KLayout with a Python that carries its module (`$PYTHON_EXE`), GNU Make, Python 3 with the packages
-of requirements.txt (NumPy, pytest and klayout), the sky130A kit under `$PDK_ROOT`, and `signoff`. `signoff` is the
+KLayout with a Python that carries its module (`$PYTHON_EXE`), Yosys and OpenROAD with
+OpenROAD-flow-scripts (`$FLOW_HOME`), GNU Make and GNU time, Python 3 with the packages of
+requirements.txt (NumPy, pytest and klayout, and matplotlib for `make plots`), the sky130A kit
+under `$PDK_ROOT`, and `signoff`. `signoff` is the
 project's sign-off command, installed on the machine. It judges every row of the specification
 from the benches, and only a run whose last line reads SIGNOFF PASS is signed off. Until every row
 and part is built and met, it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
@@ -177,6 +210,8 @@ and part is built and met, it ends SIGNOFF OPEN, and signoff/pending lists what 
 
 - doc/design_review.rst: the review findings on the plan, the first circuit and the drawn array,
   how the design follows each, and the test or run that covers it.
+- doc/datasheet.md: the macro's datasheet, with its plots in doc/plots/.
 - doc/crossings.rst: every bench at the crossings of the specification's ranges.
+- doc/sequence_study.rst: the sequence study on the model.
 - doc/notes/: one short note for each design failure met on the way, with its cause and fix.
 - signoff/pending: every row not met, with its best figure, and every part not built yet.
