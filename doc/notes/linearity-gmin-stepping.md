@@ -34,5 +34,13 @@ in place of 14.
 
 ## Fix
 
-None yet for the part outside the driver. The next step is to find which nodes fail to converge
-from the previous code's solution, in the array and bias, at slow_cold.
+None yet for the part outside the driver. On the extracted array at slow_cold (sample 1 of the CI
+run of a9c69de, run again by hand), a larger gmin (1e-11), a looser abstol (1e-10 A) and a looser
+vntol (10 uV) each left 111 to 116 points with gmin stepping. Each point that falls back costs about
+1.2 CPU seconds over a base near 75 s, so the runs at slow_cold are the longest.
+
+The benches now solve with KLU (`.option klu` in benches/macro.spice, which every bench includes).
+On the same run it gave the same INL, DNL and LSB to ten digits in 168 s against 212 s, and the step
+and wake benches at tt gave the same figures in 67 to 71 s against 110 to 132 s. No bench runs
+`.noise`, which KLU would break. The next step is still to find which nodes fail to converge from
+the previous code's solution, in the array and bias, at slow_cold.
