@@ -230,8 +230,8 @@ assumption to state.
      - None in this stage. Wells on VDDA cost the headroom that R2 bought. A shunt from IOUT to
        VSS while READY is low needs READY in the analog blocks and a port on the load, which is a
        change of the architecture with its own review. Slowing VBC by the tenfold that the
-       coupling needs would push the cascodes' turn-on past READY. The excursion is stated in the
-       README and the datasheet, and listed in signoff/pending.
+       coupling needs would push the cascodes' turn-on past READY. The excursion is stated and
+       listed in the README and the datasheet.
      - The wake bench prints ``held_excursion_lsb`` at every corner in CI, and at each crossing
        (doc/crossings.rst).
    * - R20
