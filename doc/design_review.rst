@@ -73,11 +73,11 @@ The plan
      - The two-dimensional hierarchical reference sequence put rank 64 at (0,7), so the study
        would treat the LSB position as a unary cell.
      - Biases the study
-     - Row order (2, 1, 5, 6, 3, 0, 4, 7) for that sequence. The study and the model are not
-       built yet.
-     - Later stage: the model's unit test that each of the four tables is a permutation of 1 to
-       64 with 64 at (7,7). The RTL's own table is tested now (tests/test_readers.py): the cells
-       of every code weigh up to the code, and a unary cell once on stays on.
+     - Row order (2, 1, 5, 6, 3, 0, 4, 7) for that sequence.
+     - tests/test_model.py (test_sequence_is_a_permutation_with_64_at_the_lsb_position) checks
+       that each of the four tables is a permutation of 1 to 64 with 64 at (7,7), in ``make
+       test``. The RTL's own table is tested in tests/test_readers.py: the cells of every code
+       weigh up to the code, and a unary cell once on stays on.
    * - R7
      - vlnggen orders d_cosim ports from its generated header, so with five ports CLK can land on
        a code bit or READY on a cell's drive.
@@ -94,14 +94,21 @@ The plan
      - Blocks ready_cycles at one corner
      - Every bench drops PD in mid-cycle (100.5 ns, clock edges at 50.5 ns + n x 100 ns), and the
        bridge thresholds are vddd/2.
-     - The ready_cycles row at every corner in CI. The sweep of PD's fall across an edge comes
-       with the logic bench in a later stage, and the datasheet's recovery window with it.
+     - The ready_cycles row at every corner in CI. The logic bench steps PD's fall across a
+       clock edge on the synthesised netlist, and the flow bench on the routed netlist, each with
+       the flow's delays at slow and fast: READY comes on edge 12, or 13 inside the recovery
+       window, never fewer (sweep_misses = 0 in the CI run of ffe12ab; window 2.25 and 1.25 ns
+       synthesised, 1.6 and 0.55 ns routed). The datasheet gives the window.
    * - R9
      - With PD low while a supply ramps, READY, the counter and the second latch start at random.
      - Defeats the defined wake-up
      - PD is an asynchronous reset of every register, and the pin table requires PD high while
        either supply ramps.
-     - Later stage: the Icarus reset test. It is listed in signoff/pending.
+     - The logic bench's Icarus reset test on the RTL and the synthesised netlist: from PD high
+       every output is known (row logic_reset, 0 in the CI run of ffe12ab). The case that starts
+       with PD low stays in the bench as a listed miss that does not fail CI
+       (logic.reset_unknowns_pd_low = 66 on the netlist), and the README and the datasheet state
+       the requirement that PD is high while a supply ramps.
    * - R10
      - The CI budget left out the faults' reruns and the whole-circuit runs' overheads.
      - Threatens CI

@@ -28,12 +28,20 @@ def main():
         sys.exit(f"no bench folders under {run / 'spec'}")
     print("| Bench | Runs | CPU a run (min) |")
     print("|---|---|---|")
+    no_deck = []
     for bench in benches:
         runs = sorted(path for path in bench.glob(f"{corner}*") if path.is_dir())
+        if not runs:
+            continue  # a bench whose rows do not run at this corner
+        if not any(any(run.glob("*.sp")) for run in runs):
+            no_deck.append(bench.name)  # a command bench that runs no ngspice deck
+            continue
         times = [seconds(path) for path in runs]
-        if not runs or None in times:
+        if None in times:
             sys.exit(f"{bench.name}: a run at {corner} has no CPU time in its logs")
         print(f"| {bench.name} | {len(runs)} | {min(times) / 60:.1f} to {max(times) / 60:.1f} |")
+    if no_deck:
+        print(f"\nNo ngspice deck, so not timed here: {', '.join(no_deck)}")
 
 
 if __name__ == "__main__":

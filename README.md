@@ -99,10 +99,10 @@ cascode that its drain reaches against the schematic.
 
 Every figure below comes from the extracted array (capacitance only, from Magic) with the bias,
 switches and loads as schematics with junction areas and estimated wire loads, and the logic
-through d_cosim. signoff prints these rows as "met on the schematic", because three of the four
-blocks are not drawn. Each figure is the worst value over the corners and fixed-seed mismatch
-samples that its row asks for, as printed by the CI run named under the table. "Listed" means the
-row is in signoff/pending with its reason.
+through d_cosim, except where the table says model or routed logic. signoff prints the analog rows
+as "met on the schematic", because three of the four analog blocks are not drawn. Each figure is
+the worst value over the corners and fixed-seed mismatch samples that its row asks for, as printed
+by the CI run named under the table. "Listed" means the row is in signoff/pending with its reason.
 
 | Row | Specification's limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -116,64 +116,80 @@ row is in signoff/pending with its reason.
 | function_typical | at most 1 LSB | 0.0233 LSB | tt | met |
 | function | at most 1 LSB | 0.0282 LSB | fast_hot | met |
 | fullscale | 0.57 to 0.63 V at tt | 0.5965 V | tt | met |
-| model_agreement | at most 0.1 LSB | 0.018 LSB | fast_hot, sample 3 | met |
-| logic_bench, logic_reset | no failures, no unknown outputs | 0 and 0 | | met |
-| flow_period, flow_derate | period at most 100 ns, derate at least 5 % | 100 ns, 5 % | | met |
-| setup_slack_slow, hold_slack_slow | at least 0 | 2.479 ns, 0.496 ns | ss_100C_1v60 | met |
-| setup_slack_fast, hold_slack_fast | at least 0 | 3.785 ns, 0.107 ns | ff_n40C_1v95 | met |
-| route_violations | none | 0 | | met |
+| model_agreement | at most 0.1 LSB | 0.018 LSB | fast_hot, sample 3 (model against extracted array) | met |
+| logic_bench, logic_reset | no failures, no unknown outputs | 0 and 0 | RTL and synthesised netlist | met |
+| flow_period, flow_derate | period at most 100 ns, derate at least 5 % | 100 ns, 5 % | routed logic | met |
+| setup_slack_slow, hold_slack_slow | at least 0 | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
+| setup_slack_fast, hold_slack_fast | at least 0 | 3.785 ns, 0.107 ns | routed logic, ff_n40C_1v95 | met |
+| route_violations | none | 0 | routed logic | met |
 | glitch (stretch) | at most 2 pV·s | 0.138 pV·s | fast_hot, sample 1 | met |
 | sfdr (stretch) | at least 58 dBc | 67.4 dBc | tt, model | met |
 | posvid_array inl | at most 0.7 LSB | 0.373 LSB | slow_cold, sample 4 | listed (see below) |
 
-The drawn array's own configuration passes DRC in both decks, LVS and extraction, and its
-planted fault is caught. Its area is 18450 um² (129.2 um by 142.8 um, with the cascode strip and
-the dummy ring), and the largest extracted capacitance on an n_p node is 20.9 fF. signoff fails
-its inl row, because its analog kind asks for a layout of every block that the linearity bench
-simulates, and the plan keeps the bias, switches and loads as schematics. That row is listed with
-a reason that starts with "tool:". signoff's own item inl/schematic measures the same figure with
-the array extracted and is met. The figures of that configuration equal the inl row above.
+signoff/posvid.toml ends SIGNOFF PASS: every row above is met, and its three planted faults are
+caught (the IREF clamp gated by the inverted PD, two rank-table entries swapped in the logic, and
+the two LSB switch cells wired to each other's cascode).
+
+The drawn array's own configuration passes DRC in both decks, LVS and extraction, and its planted
+fault (two swapped n_p tracks) is caught. Its area is 18450 um² (129.2 um by 142.8 um, with the
+cascode strip and the dummy ring), and the largest extracted capacitance on an n_p node is 20.9 fF.
+signoff fails its inl row, because its analog kind asks for a layout of every block that the
+linearity bench simulates, and the plan keeps the bias, switches and loads as schematics. That row
+is listed with a reason that starts with "tool:", so this configuration ends SIGNOFF OPEN.
+signoff's own item inl/schematic measures the same figure with the array extracted and is met.
 
 Other figures of the same run, worst over corners and samples: the off switch gate sits at 0.80 to
 1.28 V just before an edge, the gates cross at 0.088 V or below, the least cascode VSD through the
-carry is 0.62 V, and the 130 hold sinks draw 1.1 nA in power-down at fast_hot and 125 C.
+carry is 0.62 V, and the 130 hold sinks draw 1.1 nA in power-down at fast_hot and 125 C. PD's fall
+stepped across a clock edge gives READY on edge 12, or 13 inside the recovery window, never fewer:
+the window reaches 2.25 ns (slow) and 1.25 ns (fast) before the edge on the synthesised netlist, and
+1.6 ns and 0.55 ns on the routed netlist with its delays.
 
-While the sequencer holds the code at zero after PD falls, IOUT still rises briefly, by 3.05 LSB
-(7.2 mV) at slow_cold, 2.36 LSB at tt and 1.03 LSB at fast_hot, 230 to 290 ns after PD falls.
-The units' wake charges every CS node, which reaches IOUT through the off IOUT switches
-(doc/notes/wake-held-excursion.md). The rail's loop filters a short pulse like this one, but the
-output is not at zero while it lasts.
+Known effects that no row binds, listed here and in the datasheet:
 
-Run: `.ci/run` in a fresh clone of commit b19e2b7 on 2026-12-22, which ended with both
-configurations SIGNOFF OPEN (CI wall time 932 s, 8 simulations at a time on 8 CPUs). The corners are
-tt, slow_cold and fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. An earlier
-run, on 3ea0c51, gave the same figure for every row. doc/crossings.rst has every bench at six
-crossings of the ranges outside these corners.
+- Held-at-zero excursion at wake (review finding R19). While the sequencer holds the code at zero
+  after PD falls, IOUT still rises briefly, by 3.05 LSB (7.2 mV) at slow_cold, 2.36 LSB at tt and
+  1.03 LSB at fast_hot, 230 to 290 ns after PD falls. The units' wake charges every CS node, which
+  reaches IOUT through the off IOUT switches (doc/notes/wake-held-excursion.md). The rail's loop
+  filters a short pulse like this one, but the output is not at zero while it lasts.
+- Reset with PD low (review finding R9). The reset test's case that starts from an unknown state
+  with PD low leaves all 66 outputs unknown on the synthesised netlist
+  (logic.reset_unknowns_pd_low = 66 in the same run). PD is the logic's only reset, so PD must be
+  high while either supply ramps; the datasheet states this as an operating condition. The case
+  stays in the bench as a listed miss that does not fail CI.
+
+Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23 with an empty HOME, which ended
+with signoff/posvid.toml SIGNOFF PASS and signoff/posvid_array.toml SIGNOFF OPEN on its one listed
+row (CI wall time 1133 s, 8 simulations at a time on 8 CPUs). The corners are tt, slow_cold and
+fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. Earlier CI runs on b19e2b7
+and a9c69de gave the same figure for every row that they share with it. doc/crossings.rst has every
+bench at six crossings of the ranges outside these corners.
 
 ### CPU time
 
 One run of each bench at tt, from ngspice's own analysis time in the same CI run, with eight runs
 at once (`make cpu-times` prints this table from the last signoff run). The budgets are the
-plan's: 2.5 minutes for linearity with the extracted array, and the transient benches' own.
+plan's: 2.5 minutes for linearity with the extracted array, and the other benches' own. The logic
+and flow benches run no ngspice deck, so they are not timed here.
 
 | Bench | Runs at tt | CPU a run (min) | Budget (min) |
 |---|---|---|---|
-| linearity | 4 | 2.1 to 2.8 | 2.5 |
-| step | 2 | 2.4 to 2.6 | 2.5 |
-| wake | 2 | 2.2 | 2.5 |
-| walk | 1 | 2.1 | 3 |
-| powerdown | 2 | 0.7 | 1 |
-| active | 2 | 2.0 to 2.1 | 2 |
+| linearity | 4 | 2.2 to 2.6 | 2.5 |
+| step | 2 | 1.3 | 2.5 |
+| wake | 2 | 1.2 | 2.5 |
+| walk | 1 | 1.5 | 3 |
+| powerdown | 2 | 0.3 to 0.4 | 1 |
+| active | 2 | 1.5 | 2 |
+| spectrum | 1 | 0.2 | 1 |
 
-The CPU time of a run depends on what else the machine runs. In the earlier run named above the same
-benches took 1.7 to 2.0 (linearity), 1.6 to 1.8 (step) and 2.3 to 2.5 (active) minutes, and two
-active runs alone took 2.0 to 2.1 minutes, with the extracted array and with the schematic array
-alike. So the extraction does not account for the growth since the first circuit. The repaired
-driver added 260 devices to the switch cells, and the step bench grew by about a quarter with it.
-The linearity bench, the step bench and the active bench are at or over their budgets in one or
-both runs. A linearity run at slow_cold took 3.5 to 4.3 CPU minutes, because ngspice still falls
-back to gmin stepping at about 100 of the 256 sweep points there
-(doc/notes/linearity-gmin-stepping.md).
+Every bench solves with KLU, which cut the transient benches' CPU time by 20 to 45 % against the
+run on b19e2b7 with the same figures. The linearity bench is the only one at or over its budget:
+2.2 to 2.6 minutes at tt, and 3.0 to 3.6 at slow_cold, because ngspice falls back to gmin stepping
+at 53 to 66 of its 332 DC points at tt and 97 to 111 at slow_cold; at fast_hot, with 4 to 9 such
+points, a run takes 0.9 to 1.1 minutes. The CPU time of a run also depends on
+what else the machine runs: the same tt deck (sample 1) run again by hand with four other ngspice
+runs at once took 1.1 minutes against 2.2 in CI. doc/notes/linearity-gmin-stepping.md records what
+was tried.
 
 ## Use
 
@@ -203,8 +219,8 @@ OpenROAD-flow-scripts (`$FLOW_HOME`), GNU Make and GNU time, Python 3 with the p
 requirements.txt (NumPy, pytest and klayout, and matplotlib for `make plots`), the sky130A kit
 under `$PDK_ROOT`, and `signoff`. `signoff` is the
 project's sign-off command, installed on the machine. It judges every row of the specification
-from the benches, and only a run whose last line reads SIGNOFF PASS is signed off. Until every row
-and part is built and met, it ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
+from the benches, and only a run whose last line reads SIGNOFF PASS is signed off. A configuration
+with a row that is not met ends SIGNOFF OPEN, and signoff/pending lists what is open and why.
 
 ## Documents
 

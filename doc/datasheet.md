@@ -80,7 +80,8 @@ When PD falls, every cell stays on IOUTB while the bias wakes, and READY rises o
 edge after the fall. The first second-latch load comes on the same edge. A PD fall just before an
 edge falls into the synchroniser's recovery window and gives READY on edge 13, never on an earlier
 one. On the synthesised netlist with the flow's delays the window reaches 2.25 ns before the edge at
-the slow corner and 1.25 ns at the fast one. Benches drop PD in mid-cycle.
+the slow corner and 1.25 ns at the fast one, and on the routed netlist with its delays 1.6 ns and
+0.55 ns (logic and flow benches of the run named below). Benches drop PD in mid-cycle.
 
 ## Specification rows
 
@@ -95,17 +96,17 @@ ff_n40C_1v95 cell libraries.
 | Row | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|
 | Endpoint INL | 0.1147 | 0.2046 | 0.3727 | LSB | extracted array |
-| DNL | 0.0617 | 0.1043 | 0.1698 | LSB | extracted array |
+| DNL | 0.0617 | 0.09797 | 0.1698 | LSB | extracted array |
 | Major-carry settling to 0.5 LSB | 7.383 | 7.67 | 8.865 | ns | extracted array |
-| Midscale glitch area (stretch) | 0.003241 | 0.0413 | 0.1384 | pV*s | extracted array |
-| Code 255 error 1.5 us after PD falls | 0.0001 | 0.00015 | 0.0002 | LSB | extracted array |
+| Midscale glitch area (stretch) | 0.0032 | 0.0413 | 0.1384 | pV*s | extracted array |
+| Code 255 error 1.5 us after PD falls | 0.0001 | 0.0002 | 0.0002 | LSB | extracted array |
 | Clock edges from PD falling to READY | 12 | 12 | 12 | cycles | extracted array |
-| VDDA current in power-down, 125 C | 0.02025 | 0.02817 | 0.04898 | uA | extracted array |
+| VDDA current in power-down, 125 C | 0.02025 | 0.02781 | 0.04898 | uA | extracted array |
 | VDDA current, codes toggling 0 and 255 | 0.3538 | 0.3547 | 0.3556 | mA | extracted array |
 | Code walk error, tt | 0.0233 | 0.0233 | 0.0233 | LSB | extracted array |
 | Code walk error, every corner | 0.0109 | 0.0233 | 0.0282 | LSB | extracted array |
 | IOUT at code 255, tt | 0.5965 | 0.5965 | 0.5965 | V | extracted array |
-| Model's worst INL less the transistors' | 0.0002 | 0.001 | 0.018 | LSB | model against extracted array |
+| Model's worst INL less the transistors' | 0.0002 | 0.000975 | 0.018 | LSB | model against extracted array |
 | SFDR, 1 MHz tone at 10 MS/s (stretch) | 67.4 | 67.4 | 67.4 | dBc | model |
 | Logic bench failures | 0 | 0 | 0 |  | RTL and synthesised netlist |
 | Unknown outputs after reset | 0 | 0 | 0 |  | RTL and synthesised netlist |
@@ -114,7 +115,7 @@ ff_n40C_1v95 cell libraries.
 | Setup slack, slow | 2.479 | 2.479 | 2.479 | ns | routed logic |
 | Hold slack, slow | 0.496 | 0.496 | 0.496 | ns | routed logic |
 | Setup slack, fast | 3.785 | 3.785 | 3.785 | ns | routed logic |
-| Hold slack, fast | 0.107 | 0.107 | 0.107 | ns | routed logic |
+| Hold slack, fast | 0.1067 | 0.1067 | 0.1067 | ns | routed logic |
 | Routing violations | 0 | 0 | 0 |  | routed logic |
 
 Every binding row is met, and so are both stretch rows. The limits are the specification's: INL at
@@ -128,9 +129,10 @@ passes DRC in Magic's full rules and the kit's KLayout deck, LVS and extraction.
 INL row open, because its analog kind asks for a layout of every block that the linearity bench
 simulates, and the bias, switches and loads are schematics by design.
 
-Run: `.ci/run` in a fresh clone of commit b19e2b7 on 2026-12-22 for every row from INL to the full
-scale. The model, spectrum, logic and flow rows come from their benches' runs through signoff on
-the commits that added them, and the final CI run (README) gives every row again.
+Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23, the same run as the README's
+results table, for every row; tools/datasheet_rows.py wrote the table from that run's folders. It
+ended with the macro's configuration SIGNOFF PASS and the drawn array's SIGNOFF OPEN on its INL
+row, described above.
 
 ## Held-at-zero excursion at wake
 
@@ -202,5 +204,7 @@ tools/plot_layout.py the last (`make layout-picture`).
 - The switch wells sit on CS for headroom. Hot and near full scale, the off IOUT switch's drain
   junction to its well is then forward biased by up to 0.47 V (ss, 1.62 V, 125 C), which takes
   20 to 45 nA from IOUT. The INL figures include it.
-- A linearity run at slow_cold takes 3 to 4 CPU minutes, because ngspice falls back to gmin stepping
-  at about 100 of the 256 sweep points there.
+- A linearity run takes 2.2 to 2.6 CPU minutes at tt and 3.0 to 3.6 at slow_cold in CI, against a
+  budget of 2.5 at tt, because ngspice falls back to gmin stepping at 53 to 66 (tt) and 97 to 111
+  (slow_cold) of its 332 DC points (doc/notes/linearity-gmin-stepping.md). At fast_hot, with 4 to 9
+  such points, a run takes 0.9 to 1.1 minutes.

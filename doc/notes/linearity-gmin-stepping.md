@@ -44,3 +44,30 @@ On the same run it gave the same INL, DNL and LSB to ten digits in 168 s against
 and wake benches at tt gave the same figures in 67 to 71 s against 110 to 132 s. No bench runs
 `.noise`, which KLU would break. The next step is still to find which nodes fail to converge from
 the previous code's solution, in the array and bias, at slow_cold.
+
+## Later trials at tt
+
+On tt sample 1 of the CI run of ffe12ab, the deck was run again by hand, with the code sweep alone
+and five runs at once, each with signoff's ngspice start-up file (SPICE_USERINIT_DIR set to the
+run's spice folder; without it ngspice leaves HSPICE compatibility off, and the figures are not
+comparable).
+
+| Code sweep, tt sample 1 | Points with gmin stepping | CPU (s) |
+|---|---|---|
+| as committed, codes 0 to 255 in steps of 1 | 63 | 63 |
+| steps of 0.5 code (drives at mid-level between codes) | 117 | 112 |
+| codes 255 down to 0 | 58 | 69 |
+| Sparse 1.3 in place of KLU | 51 | 88 |
+| `.option pivrel=0.1` | 57 | 59 |
+| whole deck with `.option rshunt=1e12` / `1e10` (66 without) | 52 / 53 | 73 / 68 |
+
+None of these removes the fallback. The whole deck gives 66 points, all of them in the code sweep:
+the one-hot sweep and the output characteristic converge at every point. Split into 255 two-point
+sweeps (code k - 1, then k), 79 of them fell back at least once, at codes spread evenly over the
+four steps of the LSB cycle (16, 25, 18 and 20 by code mod 4). The first point of each short sweep
+is solved from scratch, so this run does not separate a fresh solution from a warm start, and it
+does not confirm the finding above that every code converges when solved on its own.
+
+The same whole deck took 70 CPU seconds by hand against 132 s in CI, where eight runs share the
+machine. The cause is still open; the next step is to print the Newton iterations of one failing
+code and find the node whose update does not settle.
