@@ -162,34 +162,39 @@ Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23 with an empty HO
 with signoff/posvid.toml SIGNOFF PASS and signoff/posvid_array.toml SIGNOFF OPEN on its one listed
 row (CI wall time 1133 s, 8 simulations at a time on 8 CPUs). The corners are tt, slow_cold and
 fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. Earlier CI runs on b19e2b7
-and a9c69de gave the same figure for every row that they share with it. doc/crossings.rst has every
-bench at six crossings of the ranges outside these corners.
+and a9c69de gave the same figure for every row that they share with it. The last CI run, on
+d055f95 (which changed only documents, plots and the CPU-time script), ended the same way on both
+configurations with the same figure in every row and every sample (CI wall time 1611 s).
+doc/crossings.rst has every bench at six crossings of the ranges outside these corners.
 
 ### CPU time
 
-One run of each bench at tt, from ngspice's own analysis time in the same CI run, with eight runs
-at once (`make cpu-times` prints this table from the last signoff run). The budgets are the
-plan's: 2.5 minutes for linearity with the extracted array, and the other benches' own. The logic
-and flow benches run no ngspice deck, so they are not timed here.
+One run of each bench at tt, from ngspice's own analysis time in the CI runs on ffe12ab and
+d055f95, with eight runs at once (`make cpu-times` prints one column from the last signoff run).
+The budgets are the plan's: 2.5 minutes for linearity with the extracted array, and the other
+benches' own. The logic and flow benches run no ngspice deck, so they are not timed here.
 
-| Bench | Runs at tt | CPU a run (min) | Budget (min) |
-|---|---|---|---|
-| linearity | 4 | 2.2 to 2.6 | 2.5 |
-| step | 2 | 1.3 | 2.5 |
-| wake | 2 | 1.2 | 2.5 |
-| walk | 1 | 1.5 | 3 |
-| powerdown | 2 | 0.3 to 0.4 | 1 |
-| active | 2 | 1.5 | 2 |
-| spectrum | 1 | 0.2 | 1 |
+| Bench | Runs at tt | CPU a run, ffe12ab (min) | CPU a run, d055f95 (min) | Budget (min) |
+|---|---|---|---|---|
+| linearity | 4 | 2.2 to 2.6 | 2.2 to 2.4 | 2.5 |
+| step | 2 | 1.3 | 1.6 to 1.7 | 2.5 |
+| wake | 2 | 1.2 | 1.8 | 2.5 |
+| walk | 1 | 1.5 | 2.0 | 3 |
+| powerdown | 2 | 0.3 to 0.4 | 0.6 | 1 |
+| active | 2 | 1.5 | 2.1 to 2.2 | 2 |
+| spectrum | 1 | 0.2 | 0.3 | 1 |
 
 Every bench solves with KLU, which cut the transient benches' CPU time by 20 to 45 % against the
-run on b19e2b7 with the same figures. The linearity bench is the only one at or over its budget:
-2.2 to 2.6 minutes at tt, and 3.0 to 3.6 at slow_cold, because ngspice falls back to gmin stepping
-at 53 to 66 of its 332 DC points at tt and 97 to 111 at slow_cold; at fast_hot, with 4 to 9 such
-points, a run takes 0.9 to 1.1 minutes. The CPU time of a run also depends on
-what else the machine runs: the same tt deck (sample 1) run again by hand with four other ngspice
-runs at once took 1.1 minutes against 2.2 in CI. doc/notes/linearity-gmin-stepping.md records what
-was tried.
+run on b19e2b7 with the same figures. The transient decks took 25 to 70 % more CPU in the second
+run than in the first, and the faults' reruns 844 s against 520 s, so the machine's load differed
+between the two runs. The active bench went over its budget in the second run only.
+
+The linearity bench is at or over its budget: 2.2 to 2.6 minutes at tt and 2.9 to 3.6 at
+slow_cold over the two runs, because ngspice falls back to gmin stepping at 53 to 66 of its 332 DC
+points at tt and 97 to 111 at slow_cold (the same points in both runs). At fast_hot, with 4 to 9
+such points, a run takes 0.9 to 1.1 minutes. The same tt deck (sample 1) run again by hand with
+four other ngspice runs at once took 1.1 minutes against 2.2 to 2.4 in CI.
+doc/notes/linearity-gmin-stepping.md records what was tried.
 
 ## Use
 

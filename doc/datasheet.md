@@ -132,7 +132,8 @@ simulates, and the bias, switches and loads are schematics by design.
 Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23, the same run as the README's
 results table, for every row; tools/datasheet_rows.py wrote the table from that run's folders. It
 ended with the macro's configuration SIGNOFF PASS and the drawn array's SIGNOFF OPEN on its INL
-row, described above.
+row, described above. The last CI run, on d055f95, which changed only documents, plots and the
+CPU-time script, gave the same figure in every row and sample.
 
 ## Held-at-zero excursion at wake
 
@@ -204,7 +205,7 @@ tools/plot_layout.py the last (`make layout-picture`).
 - The switch wells sit on CS for headroom. Hot and near full scale, the off IOUT switch's drain
   junction to its well is then forward biased by up to 0.47 V (ss, 1.62 V, 125 C), which takes
   20 to 45 nA from IOUT. The INL figures include it.
-- A linearity run takes 2.2 to 2.6 CPU minutes at tt and 3.0 to 3.6 at slow_cold in CI, against a
+- A linearity run takes 2.2 to 2.6 CPU minutes at tt and 2.9 to 3.6 at slow_cold in CI, against a
   budget of 2.5 at tt, because ngspice falls back to gmin stepping at 53 to 66 (tt) and 97 to 111
   (slow_cold) of its 332 DC points (doc/notes/linearity-gmin-stepping.md). At fast_hot, with 4 to 9
   such points, a run takes 0.9 to 1.1 minutes.
