@@ -163,8 +163,8 @@ with signoff/posvid.toml SIGNOFF PASS and signoff/posvid_array.toml SIGNOFF OPEN
 row (CI wall time 1133 s, 8 simulations at a time on 8 CPUs). The corners are tt, slow_cold and
 fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. Earlier CI runs on b19e2b7
 and a9c69de gave the same figure for every row that they share with it. The last CI run, on
-d055f95 (which changed only documents, plots and the CPU-time script), ended the same way on both
-configurations with the same figure in every row and every sample (CI wall time 1611 s).
+commit d055f95 (which changed only documents, plots and the CPU-time script), ended the same way on
+both configurations with the same figure in every row and every sample (CI wall time 1611 s).
 doc/crossings.rst has every bench at six crossings of the ranges outside these corners.
 
 ### CPU time
