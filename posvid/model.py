@@ -2,11 +2,11 @@
 
 import math
 import re
-import subprocess
 import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+from . import tool
 from .measure import MeasurementError, transfer
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -159,16 +159,6 @@ def _number(word, where, whole=False):
 
 # Static runs
 
-def _run(command, folder):
-    try:
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise ModelError(f"{command[0]} failed: {error}") from error
-    if done.returncode != 0:
-        raise ModelError(f"{command[0]} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
-    return done.stdout
-
-
 def parse_levels(text):
     """IOUT and IOUTB of every code from the model bench's output, which must run to its end line."""
     iout, ioutb, ended = [], [], False
@@ -207,8 +197,9 @@ def run(parameter_file, folder=None, wiring=None, graded_row=0.0, graded_column=
             check_wiring(wiring)
             (folder / "wiring.txt").write_text("\n".join(str(q) for q in wiring) + "\n")
             arguments.append("+wiring=wiring.txt")
-        _run(["iverilog", "-g2012", "-o", "posvid_model.vvp", *(str(ROOT / name) for name in SOURCES)], folder)
-        output = _run(["vvp", "-n", "posvid_model.vvp", *arguments], folder)
+        build = ["iverilog", "-g2012", "-o", "posvid_model.vvp", *(ROOT / name for name in SOURCES)]
+        tool.run(build, folder, ModelError)
+        output = tool.run(["vvp", "-n", "posvid_model.vvp", *arguments], folder, ModelError)
         (folder / "posvid_model.log").write_text(output)
     return parse_levels(output)
 

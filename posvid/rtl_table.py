@@ -1,10 +1,11 @@
 """Cell pattern of every code, read from the RTL decoder with Icarus."""
 
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
+
+from . import tool
 
 CODES = 256
 CELLS = 65
@@ -15,17 +16,6 @@ LINE = re.compile(PREFIX + r" (\d+) ([01]{%d})" % CELLS)
 
 class TableError(RuntimeError):
     """The RTL table could not be built or read in full."""
-
-
-def _run(command, folder):
-    try:
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-    except OSError as error:
-        raise TableError(f"{command[0]} failed: {error}") from error
-    if result.returncode != 0:
-        raise TableError(f"{command[0]} exited with {result.returncode}:\n"
-                         f"{result.stdout}{result.stderr}")
-    return result.stdout
 
 
 def parse_table(text):
@@ -64,8 +54,8 @@ def cell_table(root=None):
     root = Path(root) if root is not None else Path(__file__).resolve().parent.parent
     sources = [str((root / name).resolve()) for name in SOURCES]
     with tempfile.TemporaryDirectory(prefix="posvid_table_") as folder:
-        _run(["iverilog", "-g2012", "-o", "table.vvp", *sources], folder)
-        output = _run(["vvp", "-n", "table.vvp"], folder)
+        tool.run(["iverilog", "-g2012", "-o", "table.vvp", *sources], folder, TableError)
+        output = tool.run(["vvp", "-n", "table.vvp"], folder, TableError)
     return parse_table(output)
 
 

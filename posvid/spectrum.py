@@ -6,13 +6,12 @@ Run by signoff as a command bench, from the project's root, with the SIGNOFF_* v
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy
 
-from . import linearity, measure, rtl_table
+from . import linearity, measure, rtl_table, tool
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = ("rtl/posvid_model.sv", "benches/model/posvid_parameter_file.sv", "benches/model/posvid_spectrum_tb.sv",
@@ -105,12 +104,10 @@ def play(parameter_file, codes, capacitance, folder):
     build = ["iverilog", "-g2012", "-o", "posvid_spectrum.vvp", *(str(ROOT / name) for name in SOURCES)]
     run = ["vvp", "-n", "posvid_spectrum.vvp", f"+parameters={Path(parameter_file).resolve()}", "+codes=codes.hex",
            f"+points={len(codes)}", f"+capacitance={capacitance:.6e}"]
-    for command in (build, run):
-        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
-        if done.returncode != 0:
-            raise measure.MeasurementError(f"{command[0]} exited with {done.returncode}:\n{done.stdout}{done.stderr}")
-    (folder / "posvid_spectrum.log").write_text(done.stdout)
-    return read_record(done.stdout, len(codes))
+    tool.run(build, folder, measure.MeasurementError)
+    output = tool.run(run, folder, measure.MeasurementError)
+    (folder / "posvid_spectrum.log").write_text(output)
+    return read_record(output, len(codes))
 
 
 def main():
