@@ -162,9 +162,10 @@ Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23 with an empty HO
 with signoff/posvid.toml SIGNOFF PASS and signoff/posvid_array.toml SIGNOFF OPEN on its one listed
 row (CI wall time 1133 s, 8 simulations at a time on 8 CPUs). The corners are tt, slow_cold and
 fast_hot, and the mismatch rows run 2 or 4 fixed-seed samples at each. Earlier CI runs on b19e2b7
-and a9c69de gave the same figure for every row that they share with it. The last CI run, on
-commit d055f95 (which changed only documents, plots and the CPU-time script), ended the same way on
-both configurations with the same figure in every row and every sample (CI wall time 1611 s).
+and a9c69de gave the same figure for every row that they share with it. Two later CI runs ended
+the same way on both configurations with the same figure in every row and every sample: on
+d055f95, which changed only documents, plots and the CPU-time script (1611 s), and, the last one,
+on commit d8c4e23, which runs Icarus through one helper in three scripts (1204 s).
 doc/crossings.rst has every bench at six crossings of the ranges outside these corners.
 
 ### CPU time
@@ -193,7 +194,8 @@ The linearity bench is at or over its budget: 2.2 to 2.6 minutes at tt and 2.9 t
 slow_cold over the two runs, because ngspice falls back to gmin stepping at 53 to 66 of its 332 DC
 points at tt and 97 to 111 at slow_cold (the same points in both runs). At fast_hot, with 4 to 9
 such points, a run takes 0.9 to 1.1 minutes. The same tt deck (sample 1) run again by hand with
-four other ngspice runs at once took 1.1 minutes against 2.2 to 2.4 in CI.
+four other ngspice runs at once took 1.1 minutes against 2.2 to 2.4 in CI. In the last CI run,
+on d8c4e23, the linearity runs at tt took 1.9 to 2.3 minutes and the active runs 1.6.
 doc/notes/linearity-gmin-stepping.md records what was tried.
 
 ## Use

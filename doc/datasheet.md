@@ -132,8 +132,8 @@ simulates, and the bias, switches and loads are schematics by design.
 Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23, the same run as the README's
 results table, for every row; tools/datasheet_rows.py wrote the table from that run's folders. It
 ended with the macro's configuration SIGNOFF PASS and the drawn array's SIGNOFF OPEN on its INL
-row, described above. The last CI run, on d055f95, which changed only documents, plots and the
-CPU-time script, gave the same figure in every row and sample.
+row, described above. The later CI runs on d055f95 (documents, plots and the CPU-time script) and
+d8c4e23 (one helper for the Icarus runs) gave the same figure in every row and sample.
 
 ## Held-at-zero excursion at wake
 
