@@ -1,7 +1,5 @@
 Posvid active current of VDDA, codes toggling 0 and 255 at 10 MS/s
 
-.param vddd=1.8
-
 .include macro.spice
 .include logic.spice
 

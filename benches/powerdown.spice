@@ -1,7 +1,5 @@
 Posvid power-down current of VDDA, clock running and code 255 held
 
-.param vddd=1.8
-
 .include macro.spice
 .include logic.spice
 
@@ -20,29 +18,12 @@ vcode6 code_src6 0 {vddd}
 vcode7 code_src7 0 {vddd}
 
 * A failed operating point falls back to a transient one silently, so the current is taken late in a transient.
-* The hold current is the drain current of both hold sinks in every switch cell. The switch cells stay
-* schematics when the array is extracted, so their device names hold.
 .control
 save i(vdda)
-let cell = 0
-while cell < 65
-  save @m.xdut.xsw{$&cell}.xhda.msky130_fd_pr__nfet_01v8[id] @m.xdut.xsw{$&cell}.xhdb.msky130_fd_pr__nfet_01v8[id]
-  let cell = cell + 1
-end
 tran 1n 1u
 rusage time
-
-let ihold = 0 * time
-let cell = 0
-while cell < 65
-  let ihold = ihold + @m.xdut.xsw{$&cell}.xhda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xsw{$&cell}.xhdb.msky130_fd_pr__nfet_01v8[id]
-  let cell = cell + 1
-end
-
 meas tran ivdda_avg avg i(vdda) from=0.6u to=1u
-meas tran ihold_avg avg ihold from=0.6u to=1u
 let ivdda_ua = -ivdda_avg * 1e6
-let ihold_ua = ihold_avg * 1e6
-print ivdda_ua ihold_ua
+print ivdda_ua
 .endc
 .end

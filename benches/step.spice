@@ -1,7 +1,5 @@
 Posvid major-carry step: 127, 128, 127 at 10 MS/s, each held 0.5 us
 
-.param vddd=1.8
-
 .include macro.spice
 .include logic.spice
 

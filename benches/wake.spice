@@ -1,7 +1,5 @@
 Posvid wake-up: code 255 held, PD falling in mid-cycle
 
-.param vddd=1.8
-
 .include macro.spice
 .include logic.spice
 

@@ -1,7 +1,5 @@
 Posvid code walk at 10 MS/s: both LSBs, a code in every row group, 0 and 255
 
-.param vddd=1.8
-
 .include macro.spice
 .include logic.spice
 

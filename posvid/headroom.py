@@ -29,7 +29,7 @@ def probe(instance, model):
 
 def deck(header, netlist, table, vddd):
     lines = ["* Posvid headroom operating points", f'.include "{header}"', f'.include "{netlist}"',
-             f'.include "{ROOT}/benches/macro.spice"', "vpd pd 0 0"]
+             f'.include "{ROOT}/benches/macro.spice"', "vpd pd 0 0", f"vready ready 0 {vddd:g}"]
     lines += [f"vd{cell} d{cell} 0 0" for cell in range(65)]
     lines += [".control"]
     for code in CODES:

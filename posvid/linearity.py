@@ -17,15 +17,47 @@ ROOT = Path(__file__).resolve().parent.parent
 CELLS = 65
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|failed", re.I)
 
+# ngspice's note at each point where Newton's method fails and gmin stepping takes over
+GMIN_FALLBACK = "Starting dynamic gmin stepping"
+
 # Output characteristic: every cell on IOUT while a sink draws 0 to 225 uA of their current away
 SINK_STOP = 225e-6
 SINK_STEP = 25e-6
 
-# Load currents, read on the body resistor inside the kit's res_high_po cell, since posvid_dac has no probe
-LOAD_CURRENTS = {
-    model.LOAD_IOUT: "@r.xdut.xload.xrout.x0.rbody[i]",
-    model.LOAD_IOUTB: "@r.xdut.xload.xroutb.x0.rbody[i]",
-}
+# The model's load currents are read on the body resistor inside the kit's res_high_po cell, since
+# posvid_dac has no probe. The load's instance names follow its view (schematic or extracted), so
+# they are looked up in the netlist that signoff gives the bench.
+LOAD_NETS = {model.LOAD_IOUT: "IOUT", model.LOAD_IOUTB: "IOUTB"}
+RESISTOR = "sky130_fd_pr__res_high_po"
+
+
+def load_probes(netlist):
+    """{model column: (probe vector, sign)} of the two load resistors in posvid_load of the netlist text. The sign
+    makes a current from the output into VSS positive, whichever way round the resistor is connected."""
+    match = re.search(r"^\.subckt\s+posvid_load\b(.*?)^\.ends", netlist, re.I | re.M | re.S)
+    if not match:
+        raise measure.MeasurementError("the netlist has no subcircuit posvid_load")
+    text = re.sub(r"\n\+", " ", match.group(1))
+    found = {}
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if len(words) < 5 or not words[0].lower().startswith("x"):
+            continue
+        names = [word for word in words[1:] if "=" not in word]
+        cell = names[-1].lower()
+        if not cell.startswith(RESISTOR):
+            continue
+        first, second = names[0].upper(), names[1].upper()
+        for column, net in LOAD_NETS.items():
+            if {first, second} != {net, "VSS"}:
+                continue
+            if column in found:
+                raise measure.MeasurementError(f"posvid_load has two resistors between {net} and VSS")
+            inner = ".x0" if cell != RESISTOR else ""
+            found[column] = (f"@r.xdut.xload.{words[0].lower()}{inner}.rbody[i]", 1 if first == net else -1)
+    if missing := [net for column, net in LOAD_NETS.items() if column not in found]:
+        raise measure.MeasurementError(f"posvid_load has no {RESISTOR} resistor between {', '.join(missing)} and VSS")
+    return found
 
 
 def drive(cell, table, level):
@@ -45,15 +77,22 @@ def drive(cell, table, level):
 def deck(header, netlist, table, vddd, codes=True):
     """The code sweep (unless codes is False), then the one-hot sweep and the output characteristic of the model's
     parameters."""
-    currents = " ".join(LOAD_CURRENTS.values())
+    probes = load_probes(Path(netlist).read_text())
+    saved = " ".join(probe for probe, _ in probes.values())
+    loads = [f"let {column} = {sign} * {probe}" for column, (probe, sign) in probes.items()]
     lines = [
         "* Posvid static linearity" if codes else "* Posvid one-hot cell currents",
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT}/benches/macro.spice"',
         "",
-        "* power-down released, code and one-hot select as swept voltages",
+        "* At the default reltol of 1e-3 Newton's method stopped up to 0.47 LSB from the solution at single codes.",
+        "* At 1e-4 every level agrees with a run at 1e-5 within 0.003 LSB.",
+        ".option reltol=1e-4",
+        "",
+        "* power-down released and READY high, code and one-hot select as swept voltages",
         "vpd pd 0 0",
+        f"vready ready 0 {vddd:g}",
         "vcode code 0 0",
         "vselect select 0 -1",
         *(drive(cell, table, vddd) for cell in range(CELLS)),
@@ -61,7 +100,7 @@ def deck(header, netlist, table, vddd, codes=True):
         "* sink on IOUT for the output characteristic, zero until then",
         "isink iout 0 0",
         "",
-        f".save v(iout) v(ioutb) {currents}",
+        f".save v(iout) v(ioutb) {saved}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -70,10 +109,12 @@ def deck(header, netlist, table, vddd, codes=True):
         lines += ["dc vcode 0 255 1", "wrdata linearity.dat v(iout)"]
     lines += [
         f"dc vselect -1 {CELLS - 1} 1",
-        f"wrdata onehot.dat v(iout) v(ioutb) {currents}",
+        *loads,
+        f"wrdata onehot.dat v(iout) v(ioutb) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         "alter vcode dc = 255",
         f"dc isink 0 {SINK_STOP:g} {SINK_STEP:g}",
-        f"wrdata output.dat v(iout) {LOAD_CURRENTS[model.LOAD_IOUT]}",
+        loads[0],
+        f"wrdata output.dat v(iout) {model.LOAD_IOUT}",
         ".endc",
         ".end",
     ]
@@ -98,14 +139,9 @@ def simulate(folder, text, outputs, name="linearity.sp"):
 
 def model_parameters(folder, title):
     """Extract the model's parameters from the one-hot sweep and the output characteristic, and write them."""
-    tables = []
-    for name, wanted in (("onehot.dat", [model.SELECT, model.IOUT, model.IOUTB, *LOAD_CURRENTS.values()]),
-                         ("output.dat", [model.SINK, model.IOUT, LOAD_CURRENTS[model.LOAD_IOUT]])):
-        table = waveform.read_table(folder / name, wanted)
-        for column, vector in LOAD_CURRENTS.items():
-            if vector.lower() in table:
-                table[column] = table.pop(vector.lower())
-        tables.append(table)
+    tables = [waveform.read_table(folder / "onehot.dat", [model.SELECT, model.IOUT, model.IOUTB, model.LOAD_IOUT,
+                                                          model.LOAD_IOUTB]),
+              waveform.read_table(folder / "output.dat", [model.SINK, model.IOUT, model.LOAD_IOUT])]
     parameters = model.extract(*tables)
     path = folder / "model_parameters.txt"
     model.write_parameters(path, parameters, title)
@@ -115,8 +151,11 @@ def model_parameters(folder, title):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = rtl_table.cell_table(ROOT)
-    text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table, float(os.environ["SIGNOFF_VDDD"]))
-    simulate(folder, text, ["linearity.dat", "onehot.dat", "output.dat"])
+    try:
+        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table, float(os.environ["SIGNOFF_VDDD"]))
+    except measure.MeasurementError as error:
+        sys.exit(f"linearity: {error}")
+    cpu = simulate(folder, text, ["linearity.dat", "onehot.dat", "output.dat"])
 
     data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)"])
     levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]))
@@ -127,6 +166,8 @@ def main():
     print(f"dnl_code = {result['dnl_code']}")
     print(f"lsb_mv = {result['lsb'] * 1e3:.5f}")
     print(f"nonmonotonic_steps = {len(result['nonmonotonic'])}")
+    print(f"ngspice_cpu_s = {cpu:.1f}")
+    print(f"gmin_fallbacks = {(folder / 'ngspice.log').read_text().count(GMIN_FALLBACK)}")
 
     # model from the same sample's cells, graded and symmetrical terms off
     title = f"{os.environ.get('SIGNOFF_CORNER', 'corner not set')}, seed {os.environ.get('SIGNOFF_SEED', 'not set')}"

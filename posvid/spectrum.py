@@ -113,8 +113,11 @@ def play(parameter_file, codes, capacitance, folder):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = rtl_table.cell_table(ROOT)
-    text = linearity.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table,
-                          float(os.environ["SIGNOFF_VDDD"]), codes=False)
+    try:
+        text = linearity.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table,
+                              float(os.environ["SIGNOFF_VDDD"]), codes=False)
+    except measure.MeasurementError as error:
+        sys.exit(f"spectrum: {error}")
     linearity.simulate(folder, text, ["onehot.dat", "output.dat"], name="onehot.sp")
 
     title = f"{os.environ.get('SIGNOFF_CORNER', 'corner not set')}, seed {os.environ.get('SIGNOFF_SEED', 'not set')}"

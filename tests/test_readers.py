@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from posvid.linearity import load_probes
 from posvid.measure import MeasurementError
 from posvid.rtl_table import CELLS, CODES, PREFIX, TableError, cell_table, parse_table
 from posvid.waveform import read_table
@@ -112,3 +113,44 @@ def test_flawed_wrdata_table_fails(name, message):
 def test_wanted_vector_missing_fails():
     with pytest.raises(MeasurementError, match="lacks v\\(out\\)"):
         read_table(CASES / "wrdata_iout.txt", wanted=("time", "v(out)"))
+
+
+# Load resistors in the netlist that the linearity bench is given
+
+LOAD_SCHEMATIC = (Path(__file__).parent.parent / "spice" / "posvid_load.spice").read_text()
+
+EXTRACTED_LOAD = """* posvid_load, extracted by Magic
+.subckt posvid_load IOUT IOUTB VSS VDDA READY
+X0 VSS READYB IOUT VSS sky130_fd_pr__nfet_01v8 ad=1.16 pd=8.58 as=1.16 ps=8.58 w=4 l=0.15
+X1 VSS IOUTB VSS sky130_fd_pr__res_high_po_1p41 l=9
+X2 IOUT VSS VSS sky130_fd_pr__res_high_po_1p41 l=9
+C0 IOUT VSS 1.2f
+.ends
+"""
+
+
+def test_load_probes_of_the_schematic():
+    probes = load_probes(LOAD_SCHEMATIC)
+    assert probes == {"i_load_iout": ("@r.xdut.xload.xrout.x0.rbody[i]", 1),
+                      "i_load_ioutb": ("@r.xdut.xload.xroutb.x0.rbody[i]", 1)}
+
+
+def test_load_probes_of_an_extraction_keep_the_current_positive():
+    probes = load_probes(EXTRACTED_LOAD)
+    assert probes == {"i_load_iout": ("@r.xdut.xload.x2.x0.rbody[i]", 1),
+                      "i_load_ioutb": ("@r.xdut.xload.x1.x0.rbody[i]", -1)}
+
+
+def test_load_probes_of_the_base_resistor_model():
+    text = EXTRACTED_LOAD.replace("sky130_fd_pr__res_high_po_1p41 l=9", "sky130_fd_pr__res_high_po w=1.41 l=9")
+    assert load_probes(text)["i_load_iout"] == ("@r.xdut.xload.x2.rbody[i]", 1)
+
+
+@pytest.mark.parametrize("flaw, message", [
+    (lambda text: text.replace(".subckt posvid_load", ".subckt posvid_lode"), "no subcircuit posvid_load"),
+    (lambda text: text.replace("X2 IOUT VSS VSS", "X2 IOUT READY VSS"), "between IOUT and VSS"),
+    (lambda text: text.replace("X1 VSS IOUTB", "X1 VSS IOUT"), "two resistors between IOUT"),
+])
+def test_flawed_load_netlist_fails(flaw, message):
+    with pytest.raises(MeasurementError, match=message):
+        load_probes(flaw(EXTRACTED_LOAD))

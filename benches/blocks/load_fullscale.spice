@@ -99,7 +99,7 @@ xsw64 vdda 0 d cl1 iout ioutb vhold posvid_switch
 * load, with ammeters on both outputs
 vmeas iout iout_load 0
 vmeasb ioutb ioutb_load 0
-xload iout_load ioutb_load 0 posvid_load
+xload iout_load ioutb_load 0 vdda vddd posvid_load
 
 .control
 op

@@ -96,12 +96,28 @@ xsw62 vdrv 0 d cs62 iout ioutb vhold posvid_switch
 xsw63 vdrv 0 d cl0 iout ioutb vhold posvid_switch
 xsw64 vdrv 0 d cl1 iout ioutb vhold posvid_switch
 
-xload iout ioutb 0 posvid_load
+xload iout ioutb 0 vdda 0 posvid_load
 xcl iout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 .control
 save i(vdrv) i(vdda)
+let cell = 0
+while cell < 65
+  save @m.xsw{$&cell}.xhda.msky130_fd_pr__nfet_01v8[id] @m.xsw{$&cell}.xhdb.msky130_fd_pr__nfet_01v8[id]
+  let cell = cell + 1
+end
 tran 1n 2u
+
+* hold current, both sinks of every cell
+let ihold = 0 * time
+let cell = 0
+while cell < 65
+  let ihold = ihold + @m.xsw{$&cell}.xhda.msky130_fd_pr__nfet_01v8[id] + @m.xsw{$&cell}.xhdb.msky130_fd_pr__nfet_01v8[id]
+  let cell = cell + 1
+end
+meas tran ihold_avg avg ihold from=1.8u to=2u
+let hold_na = ihold_avg * 1e9
+print hold_na
 
 * average over the last 200 ns, once the follower outputs have crept up
 meas tran idrv avg i(vdrv) from=1.8u to=2u

@@ -40,7 +40,7 @@ xdut vdrv 0 d cs0 iout ioutb vhold posvid_switch
 * CS must swing furthest between the two outputs.
 .param ipeda=126u
 .param ipedb={251u - ipeda}
-xload iout ioutb 0 posvid_load
+xload iout ioutb 0 vdda vddd posvid_load
 xcl iout 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 ipeda 0 iout {ipeda}
 ipedb 0 ioutb {ipedb}

@@ -71,3 +71,33 @@ does not confirm the finding above that every code converges when solved on its 
 The same whole deck took 70 CPU seconds by hand against 132 s in CI, where eight runs share the
 machine. The cause is still open; the next step is to print the Newton iterations of one failing
 code and find the node whose update does not settle.
+
+## The solver's history, not a node
+
+On tt sample 1 of `signoff sim signoff/posvid.toml linearity --corner tt`, with the array extracted
+and the bias, switches and loads as schematics, the deck was cut down by hand and run again with
+signoff's start-up file. Each code solved as a fresh operating point (`alter vcode`, then `op`, in
+one session) gave these points with gmin stepping:
+
+| Run, tt sample 1 | Operating points | Points with gmin stepping |
+|---|---|---|
+| warm-started sweep, codes 0 to 255 (as the bench runs it) | 256 | 39 |
+| fresh `op` at each code, 0 up to 255 | 256 | 6: ops 28, 58, 89, 119, 149, 179 |
+| fresh `op` at each code, 255 down to 0 | 256 | 6: ops 28, 58, 88, 118, 148, 178 |
+| fresh `op` at code 100, 62 times | 62 | 0 |
+| codes 27, 57, 88, 26 and 28, alone | 5 | 0 |
+| fresh `op` at codes 0 to 63, Sparse 1.3 in place of KLU | 64 | 1: op 55 |
+
+The fresh solves fall back at the same places in the session whichever way the codes run, at
+codes 27, 57 and 88 going up and 228, 198 and 168 going down, and those codes converge when solved
+alone. A circuit that does not change between solves never falls back. So whether a point needs
+gmin stepping depends on the solver's history in the session, not on a node or a code of the
+circuit. ngspice's DC sweep also starts every point from a linear extrapolation of the two points
+before it (its MODEINITPRED predictor), and KLU reuses its pivots between points, so the history
+reaches into each solve in two ways. Which of them fails here is not settled by these runs.
+
+We record the fallback as a property of the simulator. Every point that falls back recovers, and the
+fresh solves give every level of the warm sweep within 0.5 uV (0.0002 LSB). The bench now prints `ngspice_cpu_s` and
+`gmin_fallbacks` with every run, so the CPU time and the count stand in each sign-off run. A loop of
+fresh operating points is no faster (107 s against 114 s here, with three other runs at once), so
+the sweep stays warm-started.
