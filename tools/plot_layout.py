@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Writes doc/posvid_array_layout.png, the picture of build/layout/posvid_array.gds (run with $PYTHON_EXE)."""
+"""Writes doc/BLOCK_layout.png, the picture of build/layout/BLOCK.gds, for each block named (run with $PYTHON_EXE)."""
 
 import os
 import struct
@@ -11,8 +11,6 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parent.parent
-GDS = ROOT / "build" / "layout" / "posvid_array.gds"
-PNG = ROOT / "doc" / "posvid_array_layout.png"
 PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 # Implants, wells and cuts only blur a picture at this scale.
@@ -28,11 +26,13 @@ def mark_generator(path):
     path.write_bytes(data[:header_end] + chunk + data[header_end:])
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"no layout at {GDS}: run make -f mk/layout.mk layout first")
+def picture(block):
+    gds = ROOT / "build" / "layout" / f"{block}.gds"
+    png = ROOT / "doc" / f"{block}_layout.png"
+    if not gds.is_file():
+        sys.exit(f"no layout at {gds}: run make layout first")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.load_layer_props(str(PROPERTIES))
     for layer in view.each_layer():
         layer.visible = (layer.source_layer, layer.source_datatype) in SHOWN
@@ -41,9 +41,19 @@ def main():
     view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(str(PNG), 900, 1000, 0, 0, 0, db.DBox(), False)
-    mark_generator(PNG)
-    print(f"wrote {PNG.relative_to(ROOT)} ({PNG.stat().st_size // 1024} kB)")
+    box = view.box()
+    width = 900
+    height = max(200, min(1200, round(width * box.height() / box.width())))
+    view.save_image_with_options(str(png), width, height, 0, 0, 0, db.DBox(), False)
+    mark_generator(png)
+    print(f"wrote {png.relative_to(ROOT)} ({png.stat().st_size // 1024} kB)")
+
+
+def main():
+    if len(sys.argv) < 2:
+        sys.exit("usage: plot_layout.py BLOCK ...")
+    for block in sys.argv[1:]:
+        picture(block)
 
 
 if __name__ == "__main__":

@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+"""Draws posvid_bias with klayout.db: $PYTHON_EXE layout/posvid_bias.py OUT.gds"""
+
+import sys
+
+import klayout.db as db
+
+if len(sys.argv) != 2:
+    sys.exit("usage: posvid_bias.py OUT.gds")
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
+    "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+# master grid of 80 units and the hold unit, at the array's unit and pitch
+GRID = 9
+HOLD = (0, 0)
+PITCH_X = 6.25
+PITCH_Y = 8.12
+SLOT = PITCH_Y / 4
+TRACK_Y = 0.5
+
+# unit, from its lower left corner (w=2.5 vertical, l=5 horizontal), as in posvid_array.py
+DIFF = (0.35, 2.30, 5.93, 4.80)
+GATE_X = (0.64, 5.64)
+GATE_TOP = 5.745
+GATE_CONTACT = (3.14, 5.575)
+SOURCE_X = 0.495
+DRAIN_X = 5.785
+TAP = (0.295, 1.25, 0.695, 1.75)
+VDDA_ROW = (1.115, 1.915)
+VBP_ROW = (5.425, 5.725)
+
+# cascode strip, left of the ring
+CASCODE_RIGHT = -7.6
+CASCODE_L = 1.0
+STRIP_TAP_X = -7.0
+VBC_X = -20.3
+TRACK_END = -9.7
+STRIP_SLOTS = (14, 35)
+
+# VBP and VBC risers on met3
+VBP_BUS_X = -22.2
+VBP_SPINE_X = -3.1
+VBP_JOIN_Y = 76.1
+VBC_RISER_X = -4.8
+VBC_JOIN_Y = 29.6
+LEFT_EDGE = -22.6
+
+# NMOS mirror, two rows of W=5 fingers either side of one p-tap row
+MIRROR_X = -4.0
+MIRROR_W = 5.0
+MIRROR_L = 2.0
+INNER_SD = 0.43
+END_SD = 0.29
+ROW_DIFF = {0: (-19.25, -14.25), 1: (-13.0, -8.0)}
+SUB_TAP = (-21.2, -13.85, 49.9, -13.40)
+VSS_RAIL = (-14.05, -13.2)
+# pair order, S a sink, D the diode, V the VBC branch. The second row swaps D and V, so the
+# three groups share one centroid in both directions.
+PAIRS = {0: "SSSSDVSSSS", 1: "SSSSVDSSSS"}
+PAIR_NET = {"S": "VBP", "D": "IREF", "V": "VBC"}
+BUS_Y = {
+    0: {"VBC": -18.5, "IREF": -16.75, "VBP": -15.0},
+    1: {"IREF": -12.2, "VBP": -10.5, "VBC": -8.8},
+}
+IREF_X = 21.4
+
+# small devices beside the mirror and under the strip
+VHOLD_X = -11.5
+PMOS_TAP_X = -16.5
+PD_Y = -9.5
+
+CUT = 0.17
+CUT_PITCH = 0.36
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("posvid_bias")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+text_index = {name: layout.layer(*number) for name, number in TEXT.items()}
+
+
+def box(layer, x0, y0, x1, y1):
+    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+
+def square(layer, x, y, size):
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, x, y, name):
+    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+
+def cut_row(layers, x0, x1, y):
+    count = int((x1 - x0 - CUT) / CUT_PITCH) + 1
+    start = (x0 + x1) / 2 - (count - 1) * CUT_PITCH / 2
+    for i in range(count):
+        for layer in layers:
+            square(layer, start + i * CUT_PITCH, y, CUT)
+
+
+def cut_column(layers, x, y0, y1):
+    count = int((y1 - y0 - CUT) / CUT_PITCH) + 1
+    start = (y0 + y1) / 2 - (count - 1) * CUT_PITCH / 2
+    for i in range(count):
+        for layer in layers:
+            square(layer, x, start + i * CUT_PITCH, CUT)
+
+
+def via1(x, y):
+    square("via1", x, y, 0.15)
+
+
+def via2(x, y):
+    square("via2", x, y, 0.2)
+
+
+def via12(x, y):
+    """via1 and via2 side by side on one met2 pad, via2 to the left."""
+    via1(x + 0.4, y)
+    box("met2", x - 0.25, y - 0.2, x + 0.55, y + 0.2)
+    via2(x, y)
+
+
+def origin(row, col):
+    return col * PITCH_X, row * PITCH_Y
+
+
+def track_y(slot):
+    return TRACK_Y + slot * SLOT
+
+
+# units and dummies
+
+def unit(row, col, biased):
+    """One unit, drawn exactly as the array's. A dummy ties its gate and drain to the source in li."""
+    x, y = origin(row, col)
+    dx0, dy0, dx1, dy1 = DIFF
+    box("diff", x + dx0, y + dy0, x + dx1, y + dy1)
+    box("psdm", x + dx0 - 0.125, y + dy0 - 0.125, x + dx1 + 0.125, y + dy1 + 0.125)
+    box("poly", x + GATE_X[0], y + dy0 - 0.13, x + GATE_X[1], y + GATE_TOP)
+
+    # source and drain columns
+    for sd_x in (SOURCE_X, DRAIN_X):
+        box("li", x + sd_x - CUT / 2, y + dy0 + 0.005, x + sd_x + CUT / 2, y + dy1 - 0.005)
+        layers = ["licon", "mcon"] if biased or sd_x == SOURCE_X else ["licon"]
+        cut_column(layers, x + sd_x, y + dy0 + 0.04, y + dy1 - 0.04)
+
+    # gate contact
+    gx, gy = x + GATE_CONTACT[0], y + GATE_CONTACT[1]
+    square("licon", gx, gy, CUT)
+    box("npc", gx - 0.185, gy - 0.185, gx + 0.185, gy + 0.185)
+    box("li", gx - 0.175, gy - 0.115, gx + 0.175, gy + 0.115)
+    if biased:
+        square("mcon", gx, gy, CUT)
+        box("met1", gx - 0.2, gy - 0.155, gx + 0.2, gy + 0.155)
+        via1(gx, gy)
+    else:
+        box("li", x + SOURCE_X - CUT / 2, gy - 0.115, x + DRAIN_X + CUT / 2, gy + 0.115)
+        for sd_x in (SOURCE_X, DRAIN_X):
+            box("li", x + sd_x - CUT / 2, y + dy1 - 0.1, x + sd_x + CUT / 2, gy)
+
+    # n-well tap under the source strap
+    tx0, ty0, tx1, ty1 = TAP
+    box("tap", x + tx0, y + ty0, x + tx1, y + ty1)
+    box("nsdm", x + tx0 - 0.125, y + ty0 - 0.125, x + tx1 + 0.125, y + ty1 + 0.125)
+    tap_y = y + (ty0 + ty1) / 2
+    box("li", x + SOURCE_X - CUT / 2, tap_y - 0.2, x + SOURCE_X + CUT / 2, tap_y + 0.2)
+    square("licon", x + SOURCE_X, tap_y, CUT)
+    square("mcon", x + SOURCE_X, tap_y, CUT)
+
+
+for row in range(-1, GRID + 1):
+    for col in range(-1, GRID + 1):
+        unit(row, col, 0 <= row < GRID and 0 <= col < GRID)
+
+
+# cascode strip
+
+def track(slot):
+    """master_mid track on met2 from a cascode's source row to every master drain strap."""
+    y = track_y(slot)
+    right = origin(0, GRID - 1)[0] + DRAIN_X + 0.16
+    box("met2", TRACK_END, y - 0.15, right, y + 0.15)
+    for i in range(4):
+        via1(TRACK_END + 0.16 + i * 0.5, y)
+    for col in range(GRID):
+        via1(origin(0, col)[0] + DRAIN_X, y)
+
+
+def cascode(slot, active):
+    """An lvt cascode whose source row lies on track slot 'slot', drain to the VBP bus. A dummy has
+    every terminal on VDDA through the strip's tap strap."""
+    width = 12.0
+    bottom = track_y(slot) - 0.1
+    left = CASCODE_RIGHT - width
+    box("diff", left, bottom, CASCODE_RIGHT, bottom + 0.29 + CASCODE_L + 0.29)
+    gate = (bottom + 0.29, bottom + 0.29 + CASCODE_L)
+    box("poly", VBC_X - 0.2, gate[0], CASCODE_RIGHT + 0.13, gate[1])
+
+    # source row, drain row
+    for row_y in (bottom + 0.145, gate[1] + 0.145):
+        box("li", left + 0.04, row_y - CUT / 2, CASCODE_RIGHT - 0.04, row_y + CUT / 2)
+        cut_row(["licon", "mcon"], left + 0.04, CASCODE_RIGHT - 0.04, row_y)
+    box("met1", left, bottom - 0.06, CASCODE_RIGHT, bottom + 0.26)
+    drain_left = VBP_BUS_X - 0.3 if active else left
+    box("met1", drain_left, gate[1] + 0.03, CASCODE_RIGHT, gate[1] + 0.35)
+
+    # gate contact, VBC
+    gy = (gate[0] + gate[1]) / 2
+    square("licon", VBC_X - 0.035, gy, CUT)
+    square("mcon", VBC_X - 0.035, gy, CUT)
+    box("npc", VBC_X - 0.22, gy - 0.185, VBC_X + 0.15, gy + 0.185)
+    box("li", VBC_X - 0.2, gy - 0.115, VBC_X + 0.13, gy + 0.115)
+    box("met1", VBC_X - 0.25, gy - 0.19, VBC_X + 0.25, gy + 0.19)
+    if active:
+        via1(VBC_X, gy)
+        via12(VBP_BUS_X, gate[1] + 0.19)
+        track(slot)
+    else:
+        box("met1", VBC_X - 0.25, bottom - 0.06, STRIP_TAP_X + 0.15, gate[1] + 0.35)
+
+
+first_slot, last_slot = STRIP_SLOTS
+for slot in range(first_slot, last_slot + 1):
+    cascode(slot, first_slot < slot < last_slot)
+
+strip_bottom = track_y(first_slot) - 0.1
+strip_top = track_y(last_slot) - 0.1 + 1.58
+box("psdm", CASCODE_RIGHT - 12.125, strip_bottom - 0.125, CASCODE_RIGHT + 0.125, strip_top + 0.125)
+box("lvtn", CASCODE_RIGHT - 12.3, strip_bottom - 0.3, CASCODE_RIGHT + 0.2, strip_top + 0.3)
+
+# strip tap and its strap
+box("tap", STRIP_TAP_X - 0.2, strip_bottom - 0.5, STRIP_TAP_X + 0.2, strip_top + 0.5)
+box("nsdm", STRIP_TAP_X - 0.325, strip_bottom - 0.625, STRIP_TAP_X + 0.325, strip_top + 0.625)
+box("li", STRIP_TAP_X - CUT / 2, strip_bottom - 0.46, STRIP_TAP_X + CUT / 2, strip_top + 0.46)
+cut_column(["licon", "mcon"], STRIP_TAP_X, strip_bottom - 0.38, strip_top + 0.38)
+
+
+# master drains, one strap a column, the hold unit on a strap of its own
+
+def drain_strap(row, col, rows):
+    x, y = origin(row, col)
+    box("met1", x + DRAIN_X - 0.15, y + 0.2, x + DRAIN_X + 0.15, y + rows * PITCH_Y - 0.2)
+
+
+for col in range(GRID):
+    if col == HOLD[1]:
+        drain_strap(HOLD[0], col, 1)
+        drain_strap(HOLD[0] + 1, col, GRID - 1 - HOLD[0])
+    else:
+        drain_strap(0, col, GRID)
+
+
+# supplies and gate bias
+
+array_bottom = origin(-1, 0)[1]
+array_right, array_top = origin(GRID + 1, GRID + 1)
+
+for x in [STRIP_TAP_X] + [origin(0, col)[0] + SOURCE_X for col in range(-1, GRID + 1)]:
+    box("met1", x - 0.15, array_bottom + 1.0, x + 0.15, array_top - 3.2)
+
+for row in range(-1, GRID + 1):
+    y = origin(row, 0)[1]
+    box("met2", STRIP_TAP_X - 0.3, y + VDDA_ROW[0], array_right, y + VDDA_ROW[1])
+    for col in range(-1, GRID + 1):
+        via1(origin(0, col)[0] + SOURCE_X, y + sum(VDDA_ROW) / 2)
+    via1(STRIP_TAP_X, y + sum(VDDA_ROW) / 2)
+label("met2", array_right - 0.5, origin(GRID, 0)[1] + sum(VDDA_ROW) / 2, "VDDA")
+
+for row in range(GRID):
+    y = origin(row, 0)[1] + sum(VBP_ROW) / 2
+    box("met2", VBP_SPINE_X - 0.4, y - 0.15, origin(0, GRID - 1)[0] + GATE_CONTACT[0] + 0.2, y + 0.15)
+    via2(VBP_SPINE_X, y)
+
+# one n-well over the grid, the ring, the strip and the small PMOS column
+box("nwell", -21.0, array_bottom + 1.0, array_right - 0.05, array_top - 3.1)
+
+# hold unit's track to VHOLD
+hold_x, hold_y = origin(*HOLD)
+box("met2", VHOLD_X - 0.15, hold_y + TRACK_Y - 0.15, hold_x + DRAIN_X + 0.16, hold_y + TRACK_Y + 0.15)
+via1(hold_x + DRAIN_X, hold_y + TRACK_Y)
+
+
+# device helpers
+
+def diffusion(kind, x0, y0, x1, y1):
+    box("diff", x0, y0, x1, y1)
+    box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+
+
+def finger_row(kind, x, y, width, length, count):
+    """count gates sharing one diffusion from (x, y), W vertical. Returns the strip centres and the
+    gates' left edges. The caller draws the poly."""
+    total = 2 * END_SD + count * length + (count - 1) * INNER_SD
+    diffusion(kind, x, y, x + total, y + width)
+    gates = [x + END_SD + k * (length + INNER_SD) for k in range(count)]
+    strips = [x + END_SD / 2] + [g - INNER_SD / 2 for g in gates[1:]] + [x + total - END_SD / 2]
+    return strips, gates
+
+
+def sd_column(x, y0, y1):
+    """Contacts up a source or drain strip over diffusion y0..y1, with li and met1 on them.
+    Returns the span of the cuts."""
+    count = int((y1 - y0 - 0.12 - CUT) / CUT_PITCH) + 1
+    start = (y0 + y1) / 2 - (count - 1) * CUT_PITCH / 2
+    for i in range(count):
+        square("licon", x, start + i * CUT_PITCH, CUT)
+        square("mcon", x, start + i * CUT_PITCH, CUT)
+    low, high = start - CUT / 2, start + (count - 1) * CUT_PITCH + CUT / 2
+    box("li", x - CUT / 2, low - 0.1, x + CUT / 2, high + 0.1)
+    box("met1", x - 0.16, low - 0.06, x + 0.16, high + 0.06)
+    return low, high
+
+
+def poly_contact(x, y, metal=True):
+    square("licon", x, y, CUT)
+    box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    box("li", x - 0.175, y - 0.115, x + 0.175, y + 0.115)
+    if metal:
+        square("mcon", x, y, CUT)
+        box("met1", x - 0.2, y - 0.155, x + 0.2, y + 0.155)
+
+
+def to_tap(x, y):
+    """Strap a source strip, whose cuts end at y, to the p-tap row in li and met1."""
+    box("li", x - CUT / 2, y, x + CUT / 2, TAP_Y)
+    box("met1", x - 0.16, y, x + 0.16, TAP_Y)
+
+
+# p-tap row, the one substrate tie
+TAP_Y = (SUB_TAP[1] + SUB_TAP[3]) / 2
+box("tap", *SUB_TAP)
+box("psdm", SUB_TAP[0] - 0.125, SUB_TAP[1] - 0.125, SUB_TAP[2] + 0.125, SUB_TAP[3] + 0.125)
+box("li", SUB_TAP[0] + 0.02, TAP_Y - 0.115, SUB_TAP[2] - 0.02, TAP_Y + 0.115)
+cut_row(["licon", "mcon"], SUB_TAP[0] + 0.1, SUB_TAP[2] - 0.1, TAP_Y)
+box("met1", LEFT_EDGE, VSS_RAIL[0], SUB_TAP[2], VSS_RAIL[1])
+label("met1", LEFT_EDGE + 0.2, TAP_Y, "VSS")
+
+
+# NMOS mirror
+
+def mirror_row(row):
+    """22 fingers: a dummy at each end and ten pairs, each pair two fingers around its drain.
+    Returns the right end of the diffusion."""
+    y0, y1 = ROW_DIFF[row]
+    strips, gates = finger_row("n", MIRROR_X, y0, MIRROR_W, MIRROR_L, 22)
+    outward = -1 if row == 0 else 1
+    bar_y = (y0 if row == 0 else y1) + outward * 0.575
+    inner_end = (y1 if row == 0 else y0) - outward * 0.13
+    for g in gates:
+        box("poly", g, inner_end, g + MIRROR_L, bar_y + outward * 0.225)
+    box("poly", gates[1], bar_y - 0.225, gates[-2] + MIRROR_L, bar_y + 0.225)
+
+    for k, x in enumerate(strips):
+        low, high = sd_column(x, y0, y1)
+        outer = low if row == 0 else high
+        if k % 2 == 1 or k in (0, len(strips) - 1):
+            to_tap(x, high if row == 0 else low)
+            continue
+        kind = PAIRS[row][(k - 2) // 2]
+        via1(x, BUS_Y[row][PAIR_NET[kind]])
+        if kind == "D":
+            # diode drain to the gate bar
+            poly_contact(x, bar_y, metal=False)
+            box("li", x - CUT / 2, bar_y, x + CUT / 2, outer)
+
+    # end dummies, gate to the outer VSS strip
+    for gate, x in ((gates[0], strips[0]), (gates[-1], strips[-1])):
+        centre = gate + MIRROR_L / 2
+        poly_contact(centre, bar_y, metal=False)
+        box("li", min(x, centre) - CUT / 2, bar_y - 0.115, max(x, centre) + CUT / 2, bar_y + 0.115)
+        box("li", x - CUT / 2, bar_y, x + CUT / 2, y0 if row == 0 else y1)
+    return strips[-1] + END_SD / 2
+
+
+for row in (0, 1):
+    mirror_right = mirror_row(row)
+
+
+# clamps and inverter on PD, above the tap row
+
+def pd_device(x, width, length):
+    """Single nfet from (x, SMALL_Y), source strip on the left to the tap row, gate pad above.
+    Returns the drain strip and the pad."""
+    strips, gates = finger_row("n", x, SMALL_Y, width, length, 1)
+    low, _ = sd_column(strips[0], SMALL_Y, SMALL_Y + width)
+    to_tap(strips[0], low)
+    sd_column(strips[1], SMALL_Y, SMALL_Y + width)
+    pad = (gates[0] + length / 2, SMALL_Y + width + 0.385)
+    box("poly", gates[0], SMALL_Y - 0.13, gates[0] + length, pad[1] + 0.165)
+    poly_contact(*pad)
+    return strips[1], pad
+
+
+SMALL_Y = -13.0
+inv_drain, inv_pad = pd_device(-20.5, 0.42, 2.0)
+vhold_clamp_drain, vhold_clamp_pad = pd_device(-15.5, 0.42, 1.0)
+iref_clamp_drain, iref_clamp_pad = pd_device(-9.5, 2.0, 0.5)
+
+small_drain_y = SMALL_Y + 0.21
+via1(inv_drain, small_drain_y)
+via1(vhold_clamp_drain, small_drain_y)
+box("met2", vhold_clamp_drain - 0.2, small_drain_y - 0.2, VHOLD_X + 0.15, small_drain_y + 0.2)
+via1(iref_clamp_drain, BUS_Y[1]["IREF"])
+
+
+# hold diodes below the tap row, gates on one bar, drains on the bar and the VHOLD line
+
+HOLD_Y = -14.67
+hold_strips, hold_gates = finger_row("n", -21.0, HOLD_Y, 0.42, 1.0, 10)
+hold_bar_y = HOLD_Y - 0.575
+for g in hold_gates:
+    box("poly", g, HOLD_Y + 0.42 + 0.13, g + 1.0, hold_bar_y)
+box("poly", hold_gates[0], hold_bar_y - 0.225, hold_gates[-1] + 1.0, hold_bar_y + 0.225)
+for k, x in enumerate(hold_strips):
+    low, high = sd_column(x, HOLD_Y, HOLD_Y + 0.42)
+    if k % 2 == 0:
+        to_tap(x, high)
+    else:
+        poly_contact(x, hold_bar_y)
+        box("li", x - CUT / 2, hold_bar_y, x + CUT / 2, low)
+box("met1", LEFT_EDGE, hold_bar_y - 0.155, hold_strips[-2] + 0.2, hold_bar_y + 0.155)
+via1(VHOLD_X, hold_bar_y)
+box("met2", VHOLD_X - 0.15, hold_bar_y - 0.2, VHOLD_X + 0.15, hold_y + TRACK_Y + 0.15)
+label("met1", LEFT_EDGE + 0.2, hold_bar_y, "VHOLD")
+
+
+# small PMOS in the n-well under the strip, sources to the VDDA strap on met1
+
+def pmos(x, y, width, length):
+    strips, gates = finger_row("p", x, y, width, length, 1)
+    for strip in strips:
+        sd_column(strip, y, y + width)
+    box("met1", strips[1], y + width / 2 - 0.16, STRIP_TAP_X, y + width / 2 + 0.16)
+    return strips[0], gates[0]
+
+
+box("tap", PMOS_TAP_X - 0.2, -6.5, PMOS_TAP_X + 0.2, 26.0)
+box("nsdm", PMOS_TAP_X - 0.325, -6.625, PMOS_TAP_X + 0.325, 26.125)
+box("li", PMOS_TAP_X - CUT / 2, -6.46, PMOS_TAP_X + CUT / 2, 25.96)
+cut_column(["licon", "mcon"], PMOS_TAP_X, -6.38, 25.88)
+box("met1", PMOS_TAP_X - 0.16, -6.42, PMOS_TAP_X + 0.16, 25.92)
+
+# XP_INV, gate pad below
+pinv_drain, pinv_gate = pmos(-20.5, -6.5, 0.42, 2.0)
+pinv_pad = (pinv_gate + 1.0, -6.835)
+box("poly", pinv_gate, pinv_pad[1] - 0.165, pinv_gate + 2.0, -6.5 + 0.42 + 0.13)
+poly_contact(*pinv_pad)
+via1(pinv_drain, -6.29)
+box("met2", pinv_drain - 0.2, -6.49, inv_drain + 0.15, -6.09)
+
+# XP_CLAMP_VBP under XP_CLAMP_VBC, one gate poly through both
+vbp_clamp_drain, clamp_gate = pmos(-20.445, 20.0, 1.0, 1.0)
+vbc_clamp_drain, _ = pmos(-20.445, 22.5, 1.0, 1.0)
+box("poly", clamp_gate, 19.87, clamp_gate + 1.0, 23.63)
+clamp_pad = (clamp_gate + 0.5, 21.75)
+poly_contact(*clamp_pad)
+box("met1", clamp_pad[0], clamp_pad[1] - 0.155, inv_drain + 0.165, clamp_pad[1] + 0.155)
+via1(inv_drain, clamp_pad[1])
+via1(vbp_clamp_drain, 20.5)
+box("met2", VBP_BUS_X - 0.25, 20.3, vbp_clamp_drain + 0.2, 20.7)
+via2(VBP_BUS_X, 20.5)
+via1(vbc_clamp_drain, 23.0)
+
+# pdb from XN_INV past XP_INV to the clamp gates
+box("met2", inv_drain - 0.15, small_drain_y - 0.2, inv_drain + 0.15, clamp_pad[1] + 0.2)
+
+# XP_VBC, lvt diode, gate pad above
+vbc_drain, vbc_gate = pmos(-20.445, 25.0, 1.0, 1.25)
+vbc_pad = (vbc_gate + 0.625, 26.385)
+box("poly", vbc_gate, 24.87, vbc_gate + 1.25, vbc_pad[1] + 0.165)
+poly_contact(*vbc_pad, metal=False)
+box("li", vbc_drain - CUT / 2, vbc_pad[1] - 0.115, vbc_pad[0], vbc_pad[1] + 0.115)
+box("li", vbc_drain - CUT / 2, 25.5, vbc_drain + CUT / 2, vbc_pad[1])
+via1(vbc_drain, 25.5)
+box("lvtn", -20.8, 24.6, -18.3, 26.8)
+
+
+# PD to the four gates
+box("met1", LEFT_EDGE, PD_Y - 0.15, iref_clamp_pad[0] + 0.2, PD_Y + 0.15)
+label("met1", LEFT_EDGE + 0.2, PD_Y, "PD")
+box("met1", pinv_pad[0] - 0.15, inv_pad[1], pinv_pad[0] + 0.15, pinv_pad[1])
+for x, y in (vhold_clamp_pad, iref_clamp_pad):
+    box("met1", x - 0.15, y, x + 0.15, PD_Y)
+
+
+# mirror buses and their joins
+for row in (0, 1):
+    iref_left = MIRROR_X if row == 0 else iref_clamp_drain - 0.2
+    for net, left in (("VBP", MIRROR_X), ("IREF", iref_left), ("VBC", VBC_RISER_X - 0.3)):
+        y = BUS_Y[row][net]
+        box("met2", left, y - 0.2, mirror_right, y + 0.2)
+    via2(VBP_SPINE_X, BUS_Y[row]["VBP"])
+    via2(VBC_RISER_X, BUS_Y[row]["VBC"])
+    via2(IREF_X, BUS_Y[row]["IREF"])
+
+# IREF leaves at the diodes, straight down to the lower edge
+box("met3", IREF_X - 0.2, -20.3, IREF_X + 0.2, BUS_Y[1]["IREF"] + 0.2)
+label("met3", IREF_X, -20.1, "IREF")
+
+
+# VBP bus beside the strip and spine through the comb, joined over the top ring row
+box("met3", VBP_BUS_X - 0.2, 20.3, VBP_BUS_X + 0.2, VBP_JOIN_Y + 0.2)
+box("met3", VBP_SPINE_X - 0.2, BUS_Y[0]["VBP"] - 0.2, VBP_SPINE_X + 0.2, VBP_JOIN_Y + 0.2)
+box("met3", VBP_BUS_X - 0.2, VBP_JOIN_Y - 0.2, VBP_SPINE_X + 0.2, VBP_JOIN_Y + 0.2)
+label("met3", VBP_BUS_X, 60.0, "VBP")
+
+# VBC bus down to the clamp, riser from the mirror through the ring's left column
+box("met2", VBC_X - 0.3, 22.7, VBC_X + 0.3, track_y(last_slot) + 1.1)
+box("met3", VBC_RISER_X - 0.2, BUS_Y[0]["VBC"] - 0.2, VBC_RISER_X + 0.2, VBC_JOIN_Y + 0.2)
+box("met3", VBC_X - 0.2, VBC_JOIN_Y - 0.2, VBC_RISER_X + 0.2, VBC_JOIN_Y + 0.2)
+via2(VBC_X, VBC_JOIN_Y)
+label("met2", VBC_X, 50.0, "VBC")
+
+options = db.SaveLayoutOptions()
+options.format = "GDS2"
+options.gds2_write_timestamps = False
+layout.write(sys.argv[1], options)
