@@ -3,37 +3,16 @@
 
 import sys
 
-import klayout.db as db
+from drawing import CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_X, PITCH_Y, VBP_ROW, Drawing
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_bias.py OUT.gds")
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "via2": (69, 44), "met3": (70, 20), "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20),
-    "lvtn": (125, 44),
-}
-TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-
 # master grid of 80 units and the hold unit, at the array's unit and pitch
 GRID = 9
 HOLD = (0, 0)
-PITCH_X = 6.25
-PITCH_Y = 8.12
 SLOT = PITCH_Y / 4
 TRACK_Y = 0.5
-
-# unit, from its lower left corner (w=2.5 vertical, l=5 horizontal), as in posvid_array.py
-DIFF = (0.35, 2.30, 5.93, 4.80)
-GATE_X = (0.64, 5.64)
-GATE_TOP = 5.745
-GATE_CONTACT = (3.14, 5.575)
-SOURCE_X = 0.495
-DRAIN_X = 5.785
-TAP = (0.295, 1.25, 0.695, 1.75)
-VDDA_ROW = (1.115, 1.915)
-VBP_ROW = (5.425, 5.725)
 
 # cascode strip, left of the ring
 CASCODE_RIGHT = -7.6
@@ -75,50 +54,9 @@ VHOLD_X = -11.5
 PMOS_TAP_X = -16.5
 PD_Y = -9.5
 
-CUT = 0.17
-CUT_PITCH = 0.36
-
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("posvid_bias")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-text_index = {name: layout.layer(*number) for name, number in TEXT.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, x, y, name):
-    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-def cut_row(layers, x0, x1, y):
-    count = int((x1 - x0 - CUT) / CUT_PITCH) + 1
-    start = (x0 + x1) / 2 - (count - 1) * CUT_PITCH / 2
-    for i in range(count):
-        for layer in layers:
-            square(layer, start + i * CUT_PITCH, y, CUT)
-
-
-def cut_column(layers, x, y0, y1):
-    count = int((y1 - y0 - CUT) / CUT_PITCH) + 1
-    start = (y0 + y1) / 2 - (count - 1) * CUT_PITCH / 2
-    for i in range(count):
-        for layer in layers:
-            square(layer, x, start + i * CUT_PITCH, CUT)
-
-
-def via1(x, y):
-    square("via1", x, y, 0.15)
-
-
-def via2(x, y):
-    square("via2", x, y, 0.2)
+drawing = Drawing("posvid_bias")
+box, square, label = drawing.box, drawing.square, drawing.label
+cut_row, cut_column, via1, via2 = drawing.cut_row, drawing.cut_column, drawing.via1, drawing.via2
 
 
 def via12(x, y):
@@ -136,44 +74,10 @@ def track_y(slot):
     return TRACK_Y + slot * SLOT
 
 
-# units and dummies
+# units and dummies, drawn exactly as the array's
 
 def unit(row, col, biased):
-    """One unit, drawn exactly as the array's. A dummy ties its gate and drain to the source in li."""
-    x, y = origin(row, col)
-    dx0, dy0, dx1, dy1 = DIFF
-    box("diff", x + dx0, y + dy0, x + dx1, y + dy1)
-    box("psdm", x + dx0 - 0.125, y + dy0 - 0.125, x + dx1 + 0.125, y + dy1 + 0.125)
-    box("poly", x + GATE_X[0], y + dy0 - 0.13, x + GATE_X[1], y + GATE_TOP)
-
-    # source and drain columns
-    for sd_x in (SOURCE_X, DRAIN_X):
-        box("li", x + sd_x - CUT / 2, y + dy0 + 0.005, x + sd_x + CUT / 2, y + dy1 - 0.005)
-        layers = ["licon", "mcon"] if biased or sd_x == SOURCE_X else ["licon"]
-        cut_column(layers, x + sd_x, y + dy0 + 0.04, y + dy1 - 0.04)
-
-    # gate contact
-    gx, gy = x + GATE_CONTACT[0], y + GATE_CONTACT[1]
-    square("licon", gx, gy, CUT)
-    box("npc", gx - 0.185, gy - 0.185, gx + 0.185, gy + 0.185)
-    box("li", gx - 0.175, gy - 0.115, gx + 0.175, gy + 0.115)
-    if biased:
-        square("mcon", gx, gy, CUT)
-        box("met1", gx - 0.2, gy - 0.155, gx + 0.2, gy + 0.155)
-        via1(gx, gy)
-    else:
-        box("li", x + SOURCE_X - CUT / 2, gy - 0.115, x + DRAIN_X + CUT / 2, gy + 0.115)
-        for sd_x in (SOURCE_X, DRAIN_X):
-            box("li", x + sd_x - CUT / 2, y + dy1 - 0.1, x + sd_x + CUT / 2, gy)
-
-    # n-well tap under the source strap
-    tx0, ty0, tx1, ty1 = TAP
-    box("tap", x + tx0, y + ty0, x + tx1, y + ty1)
-    box("nsdm", x + tx0 - 0.125, y + ty0 - 0.125, x + tx1 + 0.125, y + ty1 + 0.125)
-    tap_y = y + (ty0 + ty1) / 2
-    box("li", x + SOURCE_X - CUT / 2, tap_y - 0.2, x + SOURCE_X + CUT / 2, tap_y + 0.2)
-    square("licon", x + SOURCE_X, tap_y, CUT)
-    square("mcon", x + SOURCE_X, tap_y, CUT)
+    drawing.unit(*origin(row, col), biased)
 
 
 for row in range(-1, GRID + 1):
@@ -260,19 +164,7 @@ for col in range(GRID):
 
 # supplies and gate bias
 
-array_bottom = origin(-1, 0)[1]
-array_right, array_top = origin(GRID + 1, GRID + 1)
-
-for x in [STRIP_TAP_X] + [origin(0, col)[0] + SOURCE_X for col in range(-1, GRID + 1)]:
-    box("met1", x - 0.15, array_bottom + 1.0, x + 0.15, array_top - 3.2)
-
-for row in range(-1, GRID + 1):
-    y = origin(row, 0)[1]
-    box("met2", STRIP_TAP_X - 0.3, y + VDDA_ROW[0], array_right, y + VDDA_ROW[1])
-    for col in range(-1, GRID + 1):
-        via1(origin(0, col)[0] + SOURCE_X, y + sum(VDDA_ROW) / 2)
-    via1(STRIP_TAP_X, y + sum(VDDA_ROW) / 2)
-label("met2", array_right - 0.5, origin(GRID, 0)[1] + sum(VDDA_ROW) / 2, "VDDA")
+array_bottom, array_right, array_top = drawing.unit_supplies(GRID, STRIP_TAP_X)
 
 for row in range(GRID):
     y = origin(row, 0)[1] + sum(VBP_ROW) / 2
@@ -519,7 +411,4 @@ box("met3", VBC_X - 0.2, VBC_JOIN_Y - 0.2, VBC_RISER_X + 0.2, VBC_JOIN_Y + 0.2)
 via2(VBC_X, VBC_JOIN_Y)
 label("met2", VBC_X, 50.0, "VBC")
 
-options = db.SaveLayoutOptions()
-options.format = "GDS2"
-options.gds2_write_timestamps = False
-layout.write(sys.argv[1], options)
+drawing.write(sys.argv[1])

@@ -3,20 +3,11 @@
 
 import sys
 
-import klayout.db as db
+from drawing import CUT, CUT_PITCH, Drawing
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_load.py OUT.gds")
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "nsdm": (93, 44), "psdm": (94, 20),
-    "npc": (95, 20), "polyres": (66, 13), "rpm": (86, 20),
-}
-TEXT = {"met1": (68, 5)}
-
-CUT = 0.17
-CUT_PITCH = 0.36
 EXTENSION = 0.29
 
 # resistor strips, vertical, from the left: dummy, IOUT, IOUTB, dummy
@@ -46,23 +37,9 @@ PFET_Y = (11.2, 12.04)
 READY_Y = 10.4
 TAP_X = (1.7, 2.1)
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("posvid_load")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-text_index = {name: layout.layer(*number) for name, number in TEXT.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, x, y, name):
-    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+drawing = Drawing("posvid_load")
+box, square, label = drawing.box, drawing.square, drawing.label
+cut_row, cut_column = drawing.cut_row, drawing.cut_column
 
 
 def spread(start, end):
@@ -70,18 +47,6 @@ def spread(start, end):
     count = int((end - start - CUT) / CUT_PITCH) + 1
     first = (start + end) / 2 - (count - 1) * CUT_PITCH / 2
     return [first + i * CUT_PITCH for i in range(count)]
-
-
-def cut_row(layers, x0, x1, y):
-    for x in spread(x0, x1):
-        for layer in layers:
-            square(layer, x, y, CUT)
-
-
-def cut_column(layers, x, y0, y1):
-    for y in spread(y0, y1):
-        for layer in layers:
-            square(layer, x, y, CUT)
 
 
 def poly_contact(x, y, metal=True):
@@ -216,7 +181,4 @@ box("li", ready_x - 0.115, READY_Y - 0.175, ready_x + 0.115, READY_Y + 0.175)
 box("met1", 0, READY_Y - 0.155, ready_x + 0.2, READY_Y + 0.155)
 label("met1", 0.2, READY_Y, "READY")
 
-options = db.SaveLayoutOptions()
-options.format = "GDS2"
-options.gds2_write_timestamps = False
-layout.write(sys.argv[1], options)
+drawing.write(sys.argv[1])

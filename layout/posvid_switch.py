@@ -3,22 +3,13 @@
 
 import sys
 
-import klayout.db as db
+from drawing import CUT, CUT_PITCH, Drawing
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_switch.py OUT.gds")
 
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
-    "nsdm": (93, 44), "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
-}
-TEXT = {"met1": (68, 5), "met2": (69, 5)}
-
 WIDTH = 8.4
 
-CUT = 0.17
-CUT_PITCH = 0.36
 SD = 0.29
 
 # inverter pfet, and the CS well at the n-well spacing above its well
@@ -61,33 +52,8 @@ SWITCH_LEFT = CENTRE - (5 * SD + 4 * SWITCH_L) / 2
 SWITCH_TAP_Y = (SWITCH_Y + 2.4, SWITCH_Y + 2.81)
 SWITCH_CONTACT_X = SWITCH_LEFT - 0.025
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("posvid_switch")
-index = {name: layout.layer(*number) for name, number in LAYERS.items()}
-text_index = {name: layout.layer(*number) for name, number in TEXT.items()}
-
-
-def box(layer, x0, y0, x1, y1):
-    top.shapes(index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(layer, x, y, size):
-    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def label(layer, x, y, name):
-    top.shapes(text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
-
-
-def cut_row(layers, x0, x1, y):
-    """Cuts of CUT on each layer, centred on y and spread evenly over x0..x1."""
-    count = int((x1 - x0 - CUT) / CUT_PITCH) + 1
-    start = (x0 + x1) / 2 - (count - 1) * CUT_PITCH / 2
-    for i in range(count):
-        for layer in layers:
-            square(layer, start + i * CUT_PITCH, y, CUT)
-    return start - CUT / 2, start + (count - 1) * CUT_PITCH + CUT / 2
+drawing = Drawing("posvid_switch")
+box, square, label, cut_row = drawing.box, drawing.square, drawing.label, drawing.cut_row
 
 
 def via1(x, y):
@@ -316,7 +282,4 @@ box("met1", CENTRE - 0.15, SWITCH_TAP_Y[1], CENTRE + 0.15, HEIGHT)
 label("met1", CENTRE, HEIGHT - 0.15, "CS")
 box("nwell", SWITCH_LEFT - 0.18, SWITCH_Y - 0.18, switch_right + 0.18, SWITCH_TAP_Y[1] + 0.18)
 
-options = db.SaveLayoutOptions()
-options.format = "GDS2"
-options.gds2_write_timestamps = False
-layout.write(sys.argv[1], options)
+drawing.write(sys.argv[1])

@@ -1,0 +1,131 @@
+"""Layers, drawing primitives and the array's unit source, shared by the block scripts in layout/."""
+
+import klayout.db as db
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "polyres": (66, 13),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "rpm": (86, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44),
+}
+TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
+
+CUT = 0.17
+CUT_PITCH = 0.36
+
+# Array unit source (pfet_01v8, w=2.5 vertical, l=5 horizontal), from its lower left corner. The
+# bias master reuses it, so that both are drawn alike.
+PITCH_X = 6.25
+PITCH_Y = 8.12
+DIFF = (0.35, 2.30, 5.93, 4.80)
+GATE_X = (0.64, 5.64)
+GATE_TOP = 5.745
+GATE_CONTACT = (3.14, 5.575)
+SOURCE_X = 0.495
+DRAIN_X = 5.785
+TAP = (0.295, 1.25, 0.695, 1.75)
+VDDA_ROW = (1.115, 1.915)
+VBP_ROW = (5.425, 5.725)
+
+
+class Drawing:
+    """One top cell on the kit's layers, in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {layer: self.layout.layer(*number) for layer, number in LAYERS.items()}
+        self.text_index = {layer: self.layout.layer(*number) for layer, number in TEXT.items()}
+
+    def box(self, layer, x0, y0, x1, y1):
+        self.top.shapes(self.index[layer]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, layer, x, y, name):
+        self.top.shapes(self.text_index[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
+
+    def cut_row(self, layers, x0, x1, y):
+        """Cuts of CUT on each layer, centred on y and spread evenly over x0..x1; returns their outer edges."""
+        count = int((x1 - x0 - CUT) / CUT_PITCH) + 1
+        start = (x0 + x1) / 2 - (count - 1) * CUT_PITCH / 2
+        for i in range(count):
+            for layer in layers:
+                self.square(layer, start + i * CUT_PITCH, y, CUT)
+        return start - CUT / 2, start + (count - 1) * CUT_PITCH + CUT / 2
+
+    def cut_column(self, layers, x, y0, y1):
+        count = int((y1 - y0 - CUT) / CUT_PITCH) + 1
+        start = (y0 + y1) / 2 - (count - 1) * CUT_PITCH / 2
+        for i in range(count):
+            for layer in layers:
+                self.square(layer, x, start + i * CUT_PITCH, CUT)
+
+    def via1(self, x, y):
+        self.square("via1", x, y, 0.15)
+
+    def via2(self, x, y):
+        self.square("via2", x, y, 0.2)
+
+    def unit(self, x, y, biased):
+        """One array unit at (x, y). A dummy or a spare (biased False) ties its gate and drain to the
+        source in li, so that it has exactly its schematic's terminals."""
+        box, square = self.box, self.square
+        dx0, dy0, dx1, dy1 = DIFF
+        box("diff", x + dx0, y + dy0, x + dx1, y + dy1)
+        box("psdm", x + dx0 - 0.125, y + dy0 - 0.125, x + dx1 + 0.125, y + dy1 + 0.125)
+        box("poly", x + GATE_X[0], y + dy0 - 0.13, x + GATE_X[1], y + GATE_TOP)
+
+        # source and drain columns
+        for sd_x in (SOURCE_X, DRAIN_X):
+            box("li", x + sd_x - CUT / 2, y + dy0 + 0.005, x + sd_x + CUT / 2, y + dy1 - 0.005)
+            layers = ["licon", "mcon"] if biased or sd_x == SOURCE_X else ["licon"]
+            self.cut_column(layers, x + sd_x, y + dy0 + 0.04, y + dy1 - 0.04)
+
+        # gate contact
+        gx, gy = x + GATE_CONTACT[0], y + GATE_CONTACT[1]
+        square("licon", gx, gy, CUT)
+        box("npc", gx - 0.185, gy - 0.185, gx + 0.185, gy + 0.185)
+        box("li", gx - 0.175, gy - 0.115, gx + 0.175, gy + 0.115)
+        if biased:
+            square("mcon", gx, gy, CUT)
+            box("met1", gx - 0.2, gy - 0.155, gx + 0.2, gy + 0.155)
+            self.via1(gx, gy)
+        else:
+            box("li", x + SOURCE_X - CUT / 2, gy - 0.115, x + DRAIN_X + CUT / 2, gy + 0.115)
+            for sd_x in (SOURCE_X, DRAIN_X):
+                box("li", x + sd_x - CUT / 2, y + dy1 - 0.1, x + sd_x + CUT / 2, gy)
+
+        # n-well tap under the source strap
+        tx0, ty0, tx1, ty1 = TAP
+        box("tap", x + tx0, y + ty0, x + tx1, y + ty1)
+        box("nsdm", x + tx0 - 0.125, y + ty0 - 0.125, x + tx1 + 0.125, y + ty1 + 0.125)
+        tap_y = y + (ty0 + ty1) / 2
+        box("li", x + SOURCE_X - CUT / 2, tap_y - 0.2, x + SOURCE_X + CUT / 2, tap_y + 0.2)
+        square("licon", x + SOURCE_X, tap_y, CUT)
+        square("mcon", x + SOURCE_X, tap_y, CUT)
+
+    def unit_supplies(self, grid, tap_x):
+        """VDDA straps over a grid of units in its dummy ring: met1 down every source column and the
+        strip's tap at tap_x, met2 along every unit row, a via at each crossing. Returns the ring's
+        bottom, right and top edges."""
+        bottom = -PITCH_Y
+        right, top = (grid + 1) * PITCH_X, (grid + 1) * PITCH_Y
+        for x in [tap_x] + [col * PITCH_X + SOURCE_X for col in range(-1, grid + 1)]:
+            self.box("met1", x - 0.15, bottom + 1.0, x + 0.15, top - 3.2)
+        for row in range(-1, grid + 1):
+            y = row * PITCH_Y
+            self.box("met2", tap_x - 0.3, y + VDDA_ROW[0], right, y + VDDA_ROW[1])
+            for col in range(-1, grid + 1):
+                self.via1(col * PITCH_X + SOURCE_X, y + sum(VDDA_ROW) / 2)
+            self.via1(tap_x, y + sum(VDDA_ROW) / 2)
+        self.label("met2", right - 0.5, grid * PITCH_Y + sum(VDDA_ROW) / 2, "VDDA")
+        return bottom, right, top
+
+    def write(self, path):
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        self.layout.write(path, options)
