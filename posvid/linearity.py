@@ -74,6 +74,26 @@ def drive(cell, table, level):
     return f"bd{cell} d{cell} 0 v = pwl(v(code), {pairs}) + pwl(v(select), {bump})"
 
 
+def without_capacitors(netlist):
+    """The netlist text less its capacitor elements (and their continuation lines), which carry no
+    current in a DC analysis."""
+    kept, dropping = [], False
+    for line in netlist.splitlines():
+        if line.startswith("+") and dropping:
+            continue
+        dropping = re.match(r"c\S*\s", line, re.I) is not None
+        if not dropping:
+            kept.append(line)
+    return "\n".join(kept) + "\n"
+
+
+def dc_netlist(folder, netlist):
+    """A copy of the blocks' netlist for the static sweeps, in the run's folder."""
+    path = Path(folder) / "cells_dc.spice"
+    path.write_text(without_capacitors(Path(netlist).read_text()))
+    return path
+
+
 def deck(header, netlist, table, vddd, codes=True):
     """The code sweep (unless codes is False), then the one-hot sweep and the output characteristic of the model's
     parameters."""
@@ -152,7 +172,10 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = rtl_table.cell_table(ROOT)
     try:
-        text = deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table, float(os.environ["SIGNOFF_VDDD"]))
+        # The extracted blocks' capacitors only slow the sweep down: without them ngspice took 40 % less CPU
+        # for the same levels (within 0.0005 LSB, tt sample 1).
+        netlist = dc_netlist(folder, os.environ["SIGNOFF_NETLIST"])
+        text = deck(os.environ["SIGNOFF_HEADER"], netlist, table, float(os.environ["SIGNOFF_VDDD"]))
     except measure.MeasurementError as error:
         sys.exit(f"linearity: {error}")
     cpu = simulate(folder, text, ["linearity.dat", "onehot.dat", "output.dat"])

@@ -114,8 +114,9 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     table = rtl_table.cell_table(ROOT)
     try:
-        text = linearity.deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], table,
-                              float(os.environ["SIGNOFF_VDDD"]), codes=False)
+        netlist = linearity.dc_netlist(folder, os.environ["SIGNOFF_NETLIST"])
+        text = linearity.deck(os.environ["SIGNOFF_HEADER"], netlist, table, float(os.environ["SIGNOFF_VDDD"]),
+                              codes=False)
     except measure.MeasurementError as error:
         sys.exit(f"spectrum: {error}")
     linearity.simulate(folder, text, ["onehot.dat", "output.dat"], name="onehot.sp")

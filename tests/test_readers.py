@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from posvid.linearity import load_probes
+from posvid.linearity import load_probes, without_capacitors
 from posvid.measure import MeasurementError
 from posvid.rtl_table import CELLS, CODES, PREFIX, TableError, cell_table, parse_table
 from posvid.waveform import read_table
@@ -154,3 +154,31 @@ def test_load_probes_of_the_base_resistor_model():
 def test_flawed_load_netlist_fails(flaw, message):
     with pytest.raises(MeasurementError, match=message):
         load_probes(flaw(EXTRACTED_LOAD))
+
+
+# Capacitors dropped from the netlist of the static sweeps
+
+def test_capacitors_are_dropped_with_their_continuation_lines():
+    text = "\n".join([
+        ".subckt posvid_load IOUT IOUTB VSS VDDA READY",
+        "X1 IOUT VSS VSS sky130_fd_pr__res_high_po_1p41 l=9",
+        "Cw0 IOUT IOUTB 3.26e-16",
+        "cw1 IOUT VSS",
+        "+ 2.06e-15",
+        "X2 IOUT readyb VSS VSS sky130_fd_pr__nfet_01v8",
+        "+ w=4 l=0.15",
+        "* Cw2 in a comment stays",
+        ".ends",
+    ])
+    assert without_capacitors(text).splitlines() == [
+        ".subckt posvid_load IOUT IOUTB VSS VDDA READY",
+        "X1 IOUT VSS VSS sky130_fd_pr__res_high_po_1p41 l=9",
+        "X2 IOUT readyb VSS VSS sky130_fd_pr__nfet_01v8",
+        "+ w=4 l=0.15",
+        "* Cw2 in a comment stays",
+        ".ends",
+    ]
+
+
+def test_a_netlist_without_capacitors_is_unchanged():
+    assert without_capacitors(LOAD_SCHEMATIC) == LOAD_SCHEMATIC.rstrip("\n") + "\n"

@@ -101,3 +101,13 @@ fresh solves give every level of the warm sweep within 0.5 uV (0.0002 LSB). The 
 `gmin_fallbacks` with every run, so the CPU time and the count stand in each sign-off run. A loop of
 fresh operating points is no faster (107 s against 114 s here, with three other runs at once), so
 the sweep stays warm-started.
+
+## The extracted capacitors
+
+With every block drawn, the sweep's netlist holds about a thousand extracted capacitors. They carry
+no current in a DC analysis, but ngspice still stamps them into the matrix. On tt sample 1 with the
+whole core extracted, the code sweep alone (reltol 1e-4) took 185 s with them and 110 s without
+them, with 88 and 64 points of gmin stepping, and the levels agreed within 0.0005 LSB. The
+linearity and spectrum benches therefore write a copy of the blocks' netlist without capacitors
+(cells_dc.spice in the run's folder) for their static sweeps. The route estimates of posvid_dac,
+which the harness includes, stay in.
