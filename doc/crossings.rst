@@ -60,9 +60,10 @@ its row asks. Each row that asks for mismatch samples ran two fixed-seed samples
 Results
 -------
 
-Run: ``make crossings`` in a fresh clone of commit 3a8eddc on 2026-12-22. Every figure comes from
-the extracted array (capacitance only) with the bias, switches and loads as schematics, and the
-logic through d_cosim. Each cell is the worst over the two samples.
+Run: ``make crossings`` on the tree of commit afff20a on 2026-12-23. Every figure comes from the
+whole core extracted (capacitance only), with the routes between the blocks estimated from the
+floorplan, and the logic through d_cosim. Each cell is the worst over the two samples, and the walk
+error is the nominal run that its rows judge.
 
 .. list-table::
    :header-rows: 1
@@ -70,99 +71,118 @@ logic through d_cosim. Each cell is the worst over the two samples.
    * - Crossing
      - INL (LSB)
      - DNL (LSB)
+     - Model agreement (LSB)
      - Carry settle (ns)
      - Glitch (pV·s)
      - Wake error (LSB)
      - READY (cycles)
+     - Held at zero (LSB)
      - Walk error (LSB)
      - Power-down at 125 C (uA)
      - Active (mA)
    * - slow_cold_high
-     - 0.244
-     - 0.099
-     - 8.74
-     - 0.028
+     - 0.218
+     - 0.098
+     - 0.0011
+     - 8.87
+     - 0.239
      - 0.0001
      - 12
-     - 0.197
-     - 0.021
-     - 0.356
-   * - fast_hot_low
-     - 0.196
-     - 0.084
-     - 7.99
-     - 0.110
-     - 0.0003
-     - 12
-     - 0.175
-     - 0.043
-     - 0.361
-   * - slow_hot_res_high
-     - 0.192
-     - 0.088
-     - 10.13
-     - 0.091
-     - 0.0007
-     - 12
-     - 0.198
+     - 0.322
+     - 0.010
      - 0.020
-     - 0.356
+     - 0.371
+   * - fast_hot_low
+     - 0.249
+     - 0.088
+     - 0.0987
+     - 8.89
+     - 0.272
+     - 0.0001
+     - 12
+     - 0.225
+     - 0.098
+     - 0.042
+     - 0.372
+   * - slow_hot_res_high
+     - 0.288
+     - 0.097
+     - 0.1436
+     - 11.21
+     - 0.291
+     - 0.0002
+     - 12
+     - 0.349
+     - 0.136
+     - 0.019
+     - 0.367
    * - fast_cold_res_low
-     - 0.248
-     - 0.100
-     - 6.75
-     - 0.039
+     - 0.222
+     - 0.099
+     - 0.0035
+     - 6.67
+     - 0.220
      - 0.0000
      - 12
-     - 0.201
-     - 0.049
-     - 0.359
+     - 0.290
+     - 0.012
+     - 0.048
+     - 0.374
    * - vdda_low_vddd_high
-     - 0.216
+     - 0.196
      - 0.088
-     - 10.78
-     - 0.400
-     - 0.0002
+     - 0.0020
+     - 11.61
+     - 0.141
+     - 0.0001
      - 12
-     - 0.179
-     - 0.027
-     - 0.348
+     - 0.378
+     - 0.018
+     - 0.026
+     - 0.360
    * - vdda_high_vddd_low
-     - 0.212
-     - 0.087
-     - 7.89
-     - 0.137
-     - 0.0002
+     - 0.192
+     - 0.086
+     - 0.0042
+     - 9.30
+     - 0.462
+     - 0.0001
      - 12
-     - 0.175
-     - 0.029
-     - 0.366
-   * - Specification's limit
+     - 0.326
+     - 0.017
+     - 0.028
+     - 0.380
+   * - Limit
      - 0.7
      - 0.4
+     - 0.1
      - 80
      - 2 (stretch)
      - 0.5
      - 12
+     - 0.5
      - 1
      - 1
      - 0.7
 
-Every row that holds at every corner holds at every crossing. The bench signalled two things,
-neither a failure of a block:
+Every row that holds at every sign-off corner holds at every crossing but one. The model
+agreement misses at slow_hot_res_high sample 1 (0.1436 LSB) and comes to 0.0987 LSB at
+fast_hot_low sample 1. At 125 C and 1.62 V the array gives 254.7 uA with all cells on one output,
+0.75 % more than the 252.8 uA that the one-hot runs sum to, and the model, which is built from
+those one-hot currents and a linear output conductance, leaves the difference out. The transistor
+rows themselves hold there (INL 0.288 LSB). The case is listed in signoff/pending until the model
+takes it in.
 
-- The linearity bench leaves model_agreement without a figure, because the model is not built yet.
-- The full scale is 0.49 to 0.71 V over the crossings. Its row is stated at typical, because the
-  load's absolute value follows the resistor corner, and ``--corner`` applies it here too. The
-  highest value, 0.709 V at slow_hot_res_high, is the case that the headroom table was sized for.
+The full scale is 0.50 to 0.71 V over the crossings. Its row is stated at typical, because the
+load's absolute value follows the resistor corner, and ``--corner`` applies it here too. The
+highest value, 0.709 V at slow_hot_res_high, is the case that the headroom table was sized for.
 
-Headroom and the held excursion
--------------------------------
+Headroom
+--------
 
 The headroom operating points (``signoff sim crossings/crossings.toml headroom --schematic``, part
-of ``make crossings``) give each stacked device's VSD less its Vdsat, least over codes 4, 128 and
-255. The held excursion is the largest IOUT while the sequencer holds the code at zero after PD
-falls.
+of ``make crossings``) give each stacked device's VSD less its Vdsat on the schematics, since the probes name devices, least over codes 4, 128 and
+255.
 
 .. list-table::
    :header-rows: 1
@@ -172,46 +192,35 @@ falls.
      - Cascode margin (V)
      - x8 sink margin (V)
      - IOUT at 255 (V)
-     - Held excursion (LSB)
    * - slow_cold_high
      - 0.194
      - 0.795
      - 0.567
      - 0.657
-     - 2.99
    * - fast_hot_low
      - 0.286
      - 0.374
      - 0.388
      - 0.544
-     - 1.03
    * - slow_hot_res_high
      - 0.267
      - 0.231
      - 0.361
      - 0.709
-     - 1.68
    * - fast_cold_res_low
      - 0.214
      - 0.936
      - 0.592
      - 0.505
-     - 2.65
    * - vdda_low_vddd_high
      - 0.231
      - 0.445
      - 0.282
      - 0.585
-     - 2.36
    * - vdda_high_vddd_low
      - 0.238
      - 0.776
      - 0.637
      - 0.607
-     - 2.36
 
-The least cascode margin, 0.23 V, is at slow_hot_res_high with IOUT at its highest. The headroom
-points come from the schematic of every block, because they probe devices inside the array.
-
-No block stopped working and no row was missed at a crossing, so no crossing became a row of its
-own.
+Every stacked device keeps at least 0.19 V above its Vdsat at every crossing.

@@ -55,7 +55,7 @@ def linearity():
     bottom.set_xlabel("Code")
     bottom.set_xlim(0, 255)
     top.legend(loc="upper right", ncol=3)
-    top.set_title("Static linearity, extracted array, every corner and mismatch sample")
+    top.set_title("Static linearity, extracted core, every corner and mismatch sample")
     save(figure, "linearity.png")
 
 
@@ -83,7 +83,7 @@ def carry_step():
         axis.axhspan(0.5, 1.5, color="grey", alpha=0.12)
     up.set_ylabel("IOUT above code 127 (LSB)")
     up.legend(loc="lower right")
-    figure.suptitle("Major-carry step, extracted array, sample 1 (grey: the 0.5 LSB bands)")
+    figure.suptitle("Major-carry step, extracted core, sample 1 (grey: the 0.5 LSB bands)")
     save(figure, "carry_step.png")
 
 
@@ -109,10 +109,10 @@ def wake():
     whole.set_ylabel("IOUT (LSB of the run)")
     whole.legend(loc="center right")
     held.set_xlim(0.0, 1.1)
-    held.set_ylim(-1, 4)
+    held.set_ylim(-0.5, 1)
     held.set_xlabel("Time from PD falling (us)")
     held.set_title("Held at zero", fontsize=9)
-    figure.suptitle("Wake with code 255 held, extracted array, sample 1 (dotted: READY, dashed: 1.5 us)")
+    figure.suptitle("Wake with code 255 held, extracted core, sample 1 (dotted: READY, dashed: 1.5 us)")
     save(figure, "wake.png")
 
 
