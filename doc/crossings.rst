@@ -181,8 +181,8 @@ Headroom
 --------
 
 The headroom operating points (``signoff sim crossings/crossings.toml headroom --schematic``, part
-of ``make crossings``) give each stacked device's VSD less its Vdsat on the schematics, since the probes name devices, least over codes 4, 128 and
-255.
+of ``make crossings``) give each stacked device's VSD less its Vdsat, least over codes 4, 128 and
+255. They run on the schematics, since their probes name devices.
 
 .. list-table::
    :header-rows: 1

@@ -4,13 +4,14 @@ Design review
 The plan was reviewed once before design work started, by working concrete cases through it at the
 worst corner. Ten faults were found. The plan carries each fix, and the first table says how the
 design follows it and which test or run covers it. The first whole circuit was then read once more
-(R11 to R15), and so was the plan of the drawn array (R16 to R18). Last, the drawn and extracted
-design was read by a reviewer who had no part in it and got only the specification, the plan and
-the landed circuit (R19 to R21). "CI" means ``signoff run`` on
-signoff/posvid.toml and signoff/posvid_array.toml as ``.ci/run`` calls it, which runs every bench
-at tt, slow_cold and fast_hot with the fixed-seed mismatch draws that each row asks for. Since the
-array was drawn, every bench simulates it extracted (capacitance only), with the bias, switches and
-loads as schematics with estimated wire loads.
+(R11 to R15), and so was the plan of the drawn array (R16 to R18). The drawn and extracted design
+was read by a reviewer who had no part in it and got only the specification, the plan and the
+landed circuit (R19 to R21), and read again with the CI run behind it (R22 to R27). Last, the plan
+of the drawn core and of Posvid10 was reviewed (R28 to R32). "CI" means ``signoff run`` on every
+configuration in signoff/ as ``.ci/run`` calls it, which runs every bench at tt, slow_cold and
+fast_hot with the fixed-seed mismatch draws that each row asks for. Every leaf block is now drawn,
+and every bench simulates the whole core extracted (capacitance only), with the routes between the
+blocks estimated from the floorplan (doc/floorplan.rst).
 
 The plan
 --------
@@ -115,9 +116,9 @@ The plan
      - Linearity is one ngspice session with a warm-started DC sweep of the code. Transient rows
        use two samples a corner and limit the time step to 1 ns. Logic outputs go through kit
        buf_1 cells. signoff runs as many simulations at once as the CPUs shown (R15).
-     - ``.ci/run`` prints its wall time, and the README's table of CPU time gives one run of each
-       bench at tt. A linearity run at slow_cold is over its 1.5-minute budget (see R11 and the
-       README).
+     - ``.ci/run`` prints its wall time and the CPU time of everything it ran, and the README
+       names the run. ``make cpu-times`` gives each bench's CPU time at tt (see R26 for the
+       linearity sweep).
 
 The first whole circuit
 -----------------------
@@ -141,18 +142,15 @@ The first whole circuit
        0.1 uA. The off gate now sits near VDDA - Vth, about 0.1 V above CS at code 255 and
        slow_cold (design note on the off gate hold).
      - The step bench prints ``off_gate_v`` just before each edge and ``glitch_pvs`` at every
-       corner in CI. The linearity sweep at slow_cold still falls back to gmin stepping at about
-       100 of 256 points, half as many as before, and stays over its CPU budget (design note on
-       the linearity sweep's gmin stepping).
+       corner in CI. The hold sinks halved the linearity sweep's points with gmin stepping; what
+       is left is R26.
    * - R12
      - Wake bench at slow_cold: IOUT rose to 10.4 mV (4.4 LSB) while the code was held at zero,
        as the CS nodes charged from 0 V and coupled through the IOUT switches' drain junctions.
      - Minor
-     - Each switch is two 2 um fingers around a shared drain, which halves the drain junction.
-       The rest comes through the IOUT switch's gate, which follows its well. What is left is
-       stated in the README (design note on the held-at-zero excursion).
-     - The wake bench prints ``held_excursion_lsb`` at every corner in CI, and at each crossing
-       (doc/crossings.rst).
+     - Each switch is two 2 um fingers around a shared drain, which halves the drain junction
+       (design note on the held-at-zero excursion). The rest is removed under R22.
+     - The held_at_zero row in CI, and at each crossing (doc/crossings.rst).
    * - R13
      - ``make sim`` stopped after the linearity bench, because ``signoff sim`` exits 1 while a
        row has no figure.
@@ -189,8 +187,10 @@ The drawn array
      - Blocks powerdown_current at fast_hot
      - In power-down the VBP clamp turns off the unit that feeds VHOLD, and a clamp gated by PD
        holds VHOLD at VSS, so the sinks only leak.
-     - The powerdown bench prints ``ihold_ua``, the drain current of all 130 sinks, and the
-       powerdown_current row at 125 C in CI.
+     - The powerdown_current row at 125 C in CI. The block bench
+       benches/blocks/switch_leak.spice prints ``hold_na``, the drain current of all 130 sinks of
+       the schematic cells at fast_hot (1.13 nA), since device names do not survive the drawn
+       cell's extraction.
    * - R17
      - A quad placed by rank instead of index, or two swapped n_p tracks, passes DRC, LVS and the
        mismatch run, while the sequence no longer cancels gradients.
@@ -205,9 +205,10 @@ The drawn array
      - Removing posvid_dac's CS wire loads with the array's would leave out the route from the
        array's edge to the switch row, about 40 % of the CS node.
      - Degrades margin
-     - posvid_dac keeps 15 fF on every CS and CL line for that route, and drops only the VBP and
-       VBC grid estimates, which the extraction now covers.
-     - The step bench in CI, on the extracted array with the route estimate in place.
+     - posvid_dac keeps an estimate of every route that no drawn block holds. Since R32 each CS
+       and CL line has its own, from its length in the floorplan (2.2 to 12.2 fF), plus 7.4 fF for
+       its switch well's edge.
+     - The step bench in CI, on the extracted core with the route estimates in place.
 
 The drawn and extracted design
 ------------------------------
@@ -228,19 +229,14 @@ assumption to state.
      - Test or run that covers it
    * - R19
      - Code 255 held, PD falling in mid-cycle: about 280 ns after PD falls, while every cell is
-       still on IOUTB, the cascodes turn on as VBC falls through about 0.75 V and every CS node
-       jumps from 0.01 to 0.56 V in about 15 ns. It reaches IOUT through the off IOUT switches'
-       drain junctions and their gates, which follow the well. IOUT rises by 7.3 mV (3.0 LSB) at
-       slow_cold, 2.3 LSB at tt and 1.0 LSB at fast_hot. A probe copy with the switch wells on
-       VDDA gave 0.04 LSB.
-     - Minor (R12 again, now with its mechanism)
-     - None in this stage. Wells on VDDA cost the headroom that R2 bought. A shunt from IOUT to
-       VSS while READY is low needs READY in the analog blocks and a port on the load, which is a
-       change of the architecture with its own review. Slowing VBC by the tenfold that the
-       coupling needs would push the cascodes' turn-on past READY. The excursion is stated and
-       listed in the README and the datasheet.
-     - The wake bench prints ``held_excursion_lsb`` at every corner in CI, and at each crossing
-       (doc/crossings.rst).
+       still on IOUTB, every CS node jumps from near 0 to about 0.55 V in some 15 ns and reaches
+       IOUT through the off IOUT switches. IOUT rose by 7.3 mV (3.0 LSB) at slow_cold, 2.3 LSB at
+       tt and 1.0 LSB at fast_hot. As R22 shows, the jump comes when the units turn on as VBP
+       passes about 0.45 V, with the cascodes already conducting because VBC has come down
+       first, and not when the cascodes turn on.
+     - Minor (R12 again)
+     - Fixed under R22: a shunt in posvid_load holds IOUT at VSS until READY.
+     - The held_at_zero row of signoff/posvid.toml (see R22).
    * - R20
      - ss, 1.62 V, 125 C, resistors high, codes 252 and 254: LSB0 steers to IOUTB and its CS sits
        at 0.23 V while IOUT is at 0.70 V, so the off IOUT switch's drain junction to its well is
@@ -270,3 +266,136 @@ power-down at 125 C with VDDD 0.1 V below VDDA; the extracted n_p wiring (12.0 t
 inside the array (3.1 to 3.4 fF) and the coupling from CS to the next cell's n_p (1.46 fF,
 recovered in about 0.4 ns); and INL of at most 0.063 LSB for 0.58 % linear and quadratic
 gradients through the rank table and the drawn unit positions.
+
+The drawn design, read again
+----------------------------
+
+One more read of the drawn design, with a fresh-clone CI run behind it, the waveforms of the wake
+and step benches at three corners, INL recomputed from every raw sweep, and nominal probe runs of
+the wake, the step and the linearity sweep. Six findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Test or run that covers it
+   * - R22
+     - slow_cold, code 255 held, PD falling at 100.5 ns: IOUT peaked at 7.31 mV (2.97 LSB) 284 ns
+       after PD fell, while the sequencer held the code at zero. VBC comes down first, so the
+       cascodes conduct while the units are still off, and when the units turn on as VBP passes
+       about 0.45 V every CS node jumps from 0.04 to 0.53 V in some 16 ns and couples into IOUT
+       through the off IOUT switch.
+     - Minor for the rail's loop, but the output is specified as held at zero
+     - posvid_load holds IOUT at VSS until READY: an nfet_01v8 shunt of W/L = 4/0.15 (about
+       150 Ohm at tt) gated by READY inverted on VDDA, so posvid_dac and posvid_load gain a READY
+       port. The switch wells stay on CS, so R2's headroom is kept. Off, the shunt leaks about
+       0.4 nA at fast_hot, 0.002 LSB.
+     - The held_at_zero row of signoff/posvid.toml (at most 0.5 LSB, every corner, two samples),
+       met in CI at 0.383 LSB at worst (slow_cold, sample 2), 0.35 LSB at tt and 0.20 LSB at fast_hot. Every crossing of ``make crossings``, at most 0.378 LSB.
+       The linearity rows at fast_hot in CI.
+   * - R23
+     - The switch wells on CS had no junction to the substrate in any netlist: about 9 to 10 fF on
+       every CS node by the kit's well diode.
+     - Minor
+     - The drawn cell's extraction carries the well's area capacitance, 1.22 fF of the 1.55 fF
+       that CS has to VSS inside the cell (10.18 um² at 0.12 fF/um²). Magic gives no sidewall
+       term, so posvid_dac adds 7.4 fF on every CS node for the well's 12.8 um of edge at the
+       kit's 0.58 fF/um. The schematic has no diode instance, which LVS would find missing.
+     - build/extracted/posvid_switch.spice from ``signoff extract``; the step and wake rows at
+       slow_cold and fast_hot in CI.
+   * - R24
+     - The pending row of the drawn array's inl started with 'tool:', but signoff judges a row of
+       kind analog on extracted netlists only, as it documents.
+     - Misfiled exception
+     - The reason named the blocks not yet drawn until they were drawn. With every leaf drawn the
+       row is judged on the extracted core, met, and its pending row is gone.
+     - ``signoff run signoff/posvid_array.toml`` ends SIGNOFF PASS in CI (worst INL 0.332 LSB).
+   * - R25
+     - The whole-circuit decks defined ``vddd`` after the corner's value, so a plain ngspice run
+       of the same deck took 1.8 V at every corner.
+     - Minor (hand runs only)
+     - No deck defines ``vddd``. signoff's header gives the corner's value, and a deck run by hand
+       needs the same definition in front of it, or ngspice stops at the unknown parameter.
+     - The wake run at slow_cold in CI, whose deck (run.sp) defines vddd only where signoff puts
+       the corner's value, 1.62 V.
+   * - R26
+     - The warm-started linearity sweep fell back to gmin stepping at 50 to 110 of its points.
+     - Threatens CI at 10 bits
+     - Recorded as a property of the simulator (design note on the linearity sweep's gmin
+       stepping): fresh operating points fall back at every thirtieth solve of the session, in
+       either order of the codes, and never when the circuit does not change between solves, so
+       it is the solver's history, not a node. Looking for it also found that the default reltol
+       left single codes up to 0.47 LSB off, so the sweep now runs at reltol = 1e-4 (design note
+       on the sweep's tolerance). The static sweeps run without the extracted capacitors, which
+       carry no DC current and took 40 % of the CPU time, so a run at tt is back under its budget
+       of 2.5 CPU minutes. The bench prints ``ngspice_cpu_s`` and ``gmin_fallbacks``.
+     - Every linearity run in CI: 1.7 to 2.4 CPU minutes at tt and 3.3 to 4.4 at slow_cold, with
+       57 to 80 and 167 to 230 points of gmin stepping, in the run named in the README.
+   * - R27
+     - The README and the datasheet carried run history, three copies of the limits and two
+       different linearity budgets.
+     - Minor (documents)
+     - The README describes the design and names one run. The limits stand once, in the
+       datasheet's table, which tools/datasheet_rows.py writes from the configuration. CPU times
+       come from ``make cpu-times``.
+     - A read of README.md and doc/datasheet.md.
+
+The plan for the drawn core and Posvid10
+----------------------------------------
+
+One reviewer read the plan's sections on the drawn core and on Posvid10, worked cases by hand and
+with small mismatch runs, and ran a behavioural Monte Carlo of 4,000 arrays. R28 to R31 concern the
+10-bit variant, and the block benches and runs that cover them come with its parts, which are not
+built yet (signoff/pending lists the variant). R32 concerns the drawn core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix in the plan, as built so far
+     - Test or run that covers it
+   * - R28
+     - Posvid10's unit was sized from 1 % a unit. 200 units of W/L = 2.5/5 give 1.42 % at tt and
+       1.60 % at slow_cold, so a 5/10 unit fails inl for about 8 % of fixed-seed pairs at
+       slow_cold.
+     - Degrades margin, fails inl for some seeds
+     - Posvid10's unit keeps Posvid's current density with about 128 um² of gate, sized from a
+       measured sigma.
+     - To come with Posvid10: a block bench of at least 200 units at tt and slow_cold printing
+       sigma(I)/I.
+   * - R29
+     - Four lvt cascodes that split one unit follow their threshold mismatch; at W = 0.75 um 19 %
+       of arrays fail dnl.
+     - Blocks dnl for a share of seeds
+     - Each split cascode at least 12 um wide at L = 1, or pfet_01v8 fractions of a unit.
+     - To come with Posvid10: a block bench over at least 60 mismatch groups at slow_cold.
+   * - R30
+     - About 240 pF on Posvid10's VBP: 80 master units settle with 320 ns and slew in about 4 us.
+     - Blocks wake
+     - A fast slew and a fine settle near 150 ns, within the active and power-down rows.
+     - To come with Posvid10: a bias block bench at slow_cold and fast_hot, and a stability
+       bench of any loop.
+   * - R31
+     - The 1024-code sweep would take 7 to 15 CPU minutes a run, and a copied time-out fails
+       binding rows.
+     - Threatens CI
+     - The fallback is explained first (R26), one sweep is timed, and every time-out is twice the
+       measured run.
+     - To come with Posvid10: ``.ci/run``'s printed wall and CPU time with every configuration.
+   * - R32
+     - The drawn-core budgets could not be met as written: 80 master units with their ring take
+       about 6,100 um² against 60 by 60 um, and an unfolded row of 65 switch cells gives the end
+       cells' CS lines 120 to 270 um.
+     - Minor (floorplan, area and estimates)
+     - The bias budget is about 90 by 90 um, and the drawn bias is 85.1 by 99.1 um (8437 um²,
+       4 % over). The switch cells stand in five columns of 13 beside the cascode strip, so the
+       CS and CL lines run 11 to 61 um, and each has its own estimate (doc/floorplan.rst).
+     - signoff's ``CELL.area_um2`` of every drawn block, and the step rows in CI with the
+       per-line estimates.

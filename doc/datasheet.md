@@ -8,7 +8,9 @@ cells switch in a two-dimensional sequence that alternates between cells symmetr
 centre in both rows and columns, so that graded and symmetrical errors cancel in both directions.
 Each cell has a deglitch driver whose gates cross low, so both switches are briefly on through every
 transition. After power-down, a wake sequencer holds the output at code zero while the bias settles,
-and raises READY on the 12th rising clock edge after PD falls.
+and raises READY on the 12th rising clock edge after PD falls, and a shunt in the load block holds
+IOUT at VSS until then. Every analog block is drawn, and every figure below comes from the whole
+core extracted.
 
 ```
  CODE[7:0], CLK, PD (VDDD)                IREF 10 uA, PD
@@ -23,12 +25,13 @@ and raises READY on the 12th rising clock edge after PD falls.
  +--------v-----------+    CS[64:0]    | posvid_array       |
  | posvid_switch x65  |<---------------| 16x16 units, 65    |
  | deglitch driver,   |                | lvt cascodes,      |
- | lvt switch pair    |                | dummy ring (drawn) |
+ | lvt switch pair    |                | dummy ring         |
  +----+----------+----+                +--------------------+
       | IOUT     | IOUTB
  +----v----------v----+
  | posvid_load        |--> IOUT (2 pF next stage), IOUTB
- | 2 x res_high_po    |
+ | 2 x res_high_po,   |<-- READY
+ | IOUT shunt         |
  +--------------------+
 ```
 
@@ -88,74 +91,71 @@ the slow corner and 1.25 ns at the fast one, and on the routed netlist with its 
 Each figure is the least, the mean of the tt runs, and the greatest over tt, slow_cold (ss, 1.62 V,
 -40 C, resistors and capacitors high) and fast_hot (ff, 1.98 V, 125 C, low), with the fixed-seed
 mismatch samples that the row asks for (4 for the static rows, 2 for the transient ones). "Extracted
-array" means the drawn array extracted with its capacitance, with the bias, switches and loads as
-schematics with junction areas and estimated wire loads, and the logic through d_cosim. The rows of
-the logic and its flow have no analog corner: the flow times the kit's ss_100C_1v60 and
-ff_n40C_1v95 cell libraries.
+core" means the four drawn blocks extracted with their capacitance, the routes between them
+estimated from the floorplan, the logic through d_cosim and the kit's standard cells as their SPICE
+netlists. The rows of the logic and its flow have no analog corner: the flow times the kit's
+ss_100C_1v60 and ff_n40C_1v95 cell libraries. The held_at_zero row is our own. The others are the
+specification's.
 
-| Row | Least | Typical | Greatest | Unit | From |
-|---|---|---|---|---|---|
-| Endpoint INL | 0.1147 | 0.2046 | 0.3727 | LSB | extracted array |
-| DNL | 0.0617 | 0.09797 | 0.1698 | LSB | extracted array |
-| Major-carry settling to 0.5 LSB | 7.383 | 7.67 | 8.865 | ns | extracted array |
-| Midscale glitch area (stretch) | 0.0032 | 0.0413 | 0.1384 | pV*s | extracted array |
-| Code 255 error 1.5 us after PD falls | 0.0001 | 0.0002 | 0.0002 | LSB | extracted array |
-| Clock edges from PD falling to READY | 12 | 12 | 12 | cycles | extracted array |
-| VDDA current in power-down, 125 C | 0.02025 | 0.02781 | 0.04898 | uA | extracted array |
-| VDDA current, codes toggling 0 and 255 | 0.3538 | 0.3547 | 0.3556 | mA | extracted array |
-| Code walk error, tt | 0.0233 | 0.0233 | 0.0233 | LSB | extracted array |
-| Code walk error, every corner | 0.0109 | 0.0233 | 0.0282 | LSB | extracted array |
-| IOUT at code 255, tt | 0.5965 | 0.5965 | 0.5965 | V | extracted array |
-| Model's worst INL less the transistors' | 0.0002 | 0.000975 | 0.018 | LSB | model against extracted array |
-| SFDR, 1 MHz tone at 10 MS/s (stretch) | 67.4 | 67.4 | 67.4 | dBc | model |
-| Logic bench failures | 0 | 0 | 0 |  | RTL and synthesised netlist |
-| Unknown outputs after reset | 0 | 0 | 0 |  | RTL and synthesised netlist |
-| Clock period of the flow | 100 | 100 | 100 | ns | routed logic |
-| On-chip derate | 5 | 5 | 5 | % | routed logic |
-| Setup slack, slow | 2.479 | 2.479 | 2.479 | ns | routed logic |
-| Hold slack, slow | 0.496 | 0.496 | 0.496 | ns | routed logic |
-| Setup slack, fast | 3.785 | 3.785 | 3.785 | ns | routed logic |
-| Hold slack, fast | 0.1067 | 0.1067 | 0.1067 | ns | routed logic |
-| Routing violations | 0 | 0 | 0 |  | routed logic |
+| Row | Limit | Least | Typical | Greatest | Unit | From |
+|---|---|---|---|---|---|---|
+| Endpoint INL | at most 0.7 LSB | 0.0937 | 0.184 | 0.3317 | LSB | extracted core |
+| DNL | at most 0.4 LSB | 0.0618 | 0.0846 | 0.1318 | LSB | extracted core |
+| Major-carry settling to 0.5 LSB | at most 80 ns | 8.23 | 8.343 | 9.671 | ns | extracted core |
+| Midscale glitch area (stretch) | at most 2 pV*s | 0.1892 | 0.22 | 0.3194 | pV*s | extracted core |
+| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0001 | 0.0001 | 0.0001 | LSB | extracted core |
+| Clock edges from PD falling to READY | exactly 12 cycles | 12 | 12 | 12 | cycles | extracted core |
+| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.1956 | 0.3428 | 0.3828 | LSB | extracted core |
+| VDDA current in power-down, 125 C | at most 1 uA | 0.01921 | 0.02688 | 0.04822 | uA | extracted core |
+| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3681 | 0.3684 | 0.3688 | mA | extracted core |
+| Code walk error, tt | at most 1 LSB | 0.0171 | 0.0171 | 0.0171 | LSB | extracted core |
+| Code walk error, every corner | at most 1 LSB | 0.0088 | 0.0171 | 0.0303 | LSB | extracted core |
+| IOUT at code 255, tt | 0.57 to 0.63 V | 0.5963 | 0.5963 | 0.5963 | V | extracted core |
+| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0001 | 0.001825 | 0.0233 | LSB | model against extracted core |
+| SFDR, 1 MHz tone at 10 MS/s (stretch) | at least 58 dBc | 67.4 | 67.4 | 67.4 | dBc | model |
+| Logic bench failures | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
+| Unknown outputs after reset | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
+| Clock period of the flow | at most 100 ns | 100 | 100 | 100 | ns | routed logic |
+| On-chip derate | at least 5 % | 5 | 5 | 5 | % | routed logic |
+| Setup slack, slow | at least 0 ns | 2.479 | 2.479 | 2.479 | ns | routed logic |
+| Hold slack, slow | at least 0 ns | 0.496 | 0.496 | 0.496 | ns | routed logic |
+| Setup slack, fast | at least 0 ns | 3.785 | 3.785 | 3.785 | ns | routed logic |
+| Hold slack, fast | at least 0 ns | 0.1067 | 0.1067 | 0.1067 | ns | routed logic |
+| Routing violations | at most 0 | 0 | 0 | 0 |  | routed logic |
 
-Every binding row is met, and so are both stretch rows. The limits are the specification's: INL at
-most 0.7 LSB, DNL at most 0.4 LSB, settling within 80 ns, wake within 0.5 LSB at 1.5 us, READY on
-exactly 12 edges, power-down under 1 uA at 125 C, active current under 0.7 mA at typical, model
-agreement within 0.1 LSB, glitch under 2 pV·s and SFDR above 58 dBc. The function rows allow 1 LSB
-of walk error, and the full scale must lie between 0.57 and 0.63 V at tt.
+Every binding row is met, and so are both stretch rows. The drawn core's own configuration judges
+the INL row again on the same extracted netlists, with the same result, after DRC in Magic's full
+rules and the kit's KLayout deck, LVS by netgen and extraction of all four blocks.
 
-The drawn array's own sign-off configuration gives the same INL with the array extracted, and
-passes DRC in Magic's full rules and the kit's KLayout deck, LVS and extraction. signoff leaves its
-INL row open, because its analog kind asks for a layout of every block that the linearity bench
-simulates, and the bias, switches and loads are schematics by design.
+Run: `.ci/run` in a fresh clone of commit 47fdebb on 2026-12-23, with ../shared beside it and an
+empty HOME, the same run as the README's results; tools/datasheet_rows.py wrote the table from that
+run's folders. Every configuration ended as it should: the macro's and the drawn core's SIGNOFF
+PASS, and Posvid10's placeholder SIGNOFF OPEN.
 
-Run: `.ci/run` in a fresh clone of commit ffe12ab on 2026-12-23, the same run as the README's
-results table, for every row; tools/datasheet_rows.py wrote the table from that run's folders. It
-ended with the macro's configuration SIGNOFF PASS and the drawn array's SIGNOFF OPEN on its INL
-row, described above. The later CI runs on d055f95 (documents, plots and the CPU-time script) and
-d8c4e23 (one helper for the Icarus runs) gave the same figure in every row and sample.
+## Held at zero through wake
 
-## Held-at-zero excursion at wake
-
-The sequencer holds every cell on IOUTB from PD's fall to READY, but IOUT is not exactly at zero
-all that time. About 230 to 290 ns after PD falls, the cascodes turn on as VBC falls, and every CS
-node rises from near 0 V to about 0.56 V within some 15 ns. That edge reaches IOUT through the off
-IOUT switches, whose wells sit on CS. IOUT rises by up to 3.05 LSB (7.2 mV) at slow_cold, 2.36 LSB
-at tt and 1.03 LSB at fast_hot for about 15 ns, then returns to zero well before READY. The wake
-plot below shows it. The regulator's loop filters a pulse this short, but a rail that is woken at
-its lowest target sees it.
+While the sequencer holds every cell on IOUTB after PD falls, the units wake and their current
+charges every CS node, from near 0 V to about 0.55 V within some 15 ns, about 230 to 300 ns after
+PD falls. The off IOUT switches, whose wells sit on CS, couple that step into IOUT. Without help,
+IOUT rose by up to 3 LSB (7.3 mV at slow_cold) for some 15 ns. The load block therefore shunts IOUT
+to VSS with an nfet of W/L = 4/0.15 until READY rises. The excursion that is left is the held_at_zero
+row above, and the wake plot below shows it. Once READY is high the shunt only leaks, about 0.4 nA
+at fast_hot (0.002 LSB).
 
 ## Power and area
 
 | Figure | Value | From |
 |---|---|---|
-| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.64 mW (0.355 mA at 1.8 V) | extracted array |
-| VDDA current in power-down at 125 C | 0.049 uA at most | extracted array |
-| Drawn array (units, cascode strip, dummy ring) | 18450 um², 129.2 um by 142.8 um | layout |
+| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.66 mW (0.368 mA at 1.8 V) | extracted core |
+| posvid_array (units, cascode strip, dummy ring) | 18450 um², 129.2 um by 142.8 um | layout |
+| posvid_bias | 8437 um², 85.1 um by 99.1 um | layout |
+| posvid_switch, 65 cells | 5460 um², 8.4 um by 10.0 um each | layout |
+| posvid_load | 196 um², 13.1 um by 14.9 um | layout |
 | Routed logic | 10804 um² die, 3989 um² of cells (419 cells with taps) | routed logic |
+| Macro, blocks and routing channels | 53139 um² (0.053 mm²), 210.2 um by 252.8 um | floorplan |
 
-The bias, the 65 switch cells and the loads are not drawn yet, so the macro's total area is not
-known.
+The floorplan (doc/floorplan.rst) is not drawn, so the macro's size and its routes are estimates
+around drawn and signed-off blocks.
 
 ## Switching sequence
 
@@ -176,7 +176,7 @@ which alone sets 0.257 LSB.
 
 ## Plots
 
-INL and DNL against code on the extracted array, every corner and mismatch sample of the run named
+INL and DNL against code on the extracted core, every corner and mismatch sample of the run named
 above:
 
 ![INL and DNL](plots/linearity.png)
@@ -185,7 +185,7 @@ The major-carry step, 127 to 128 and back, at each corner:
 
 ![Carry step](plots/carry_step.png)
 
-Wake with code 255 held, and the held-at-zero excursion:
+Wake with code 255 held, and IOUT held at zero until READY:
 
 ![Wake](plots/wake.png)
 
@@ -193,19 +193,26 @@ The model's output spectrum for a 998.5 kHz tone at 10 MS/s, at tt:
 
 ![Spectrum](plots/spectrum.png)
 
-The drawn array:
+The drawn blocks (array, bias, switch cell, load):
 
 ![Array layout](posvid_array_layout.png)
+![Bias layout](posvid_bias_layout.png)
+![Switch cell layout](posvid_switch_layout.png)
+![Load layout](posvid_load_layout.png)
 
 tools/plot_datasheet.py writes the first four from a signoff run's folders (`make plots`), and
-tools/plot_layout.py the last (`make layout-picture`).
+tools/plot_layout.py the block pictures (`make layout-picture`).
 
 ## Known limits
 
 - The switch wells sit on CS for headroom. Hot and near full scale, the off IOUT switch's drain
   junction to its well is then forward biased by up to 0.47 V (ss, 1.62 V, 125 C), which takes
   20 to 45 nA from IOUT. The INL figures include it.
-- A linearity run takes 2.2 to 2.6 CPU minutes at tt and 2.9 to 3.6 at slow_cold in CI, against a
-  budget of 2.5 at tt, because ngspice falls back to gmin stepping at 53 to 66 (tt) and 97 to 111
-  (slow_cold) of its 332 DC points (doc/notes/linearity-gmin-stepping.md). At fast_hot, with 4 to 9
-  such points, a run takes 0.9 to 1.1 minutes.
+- A linearity run takes 1.7 to 2.4 CPU minutes at tt, 3.3 to 4.4 at slow_cold and 0.7 to 1.2 at
+  fast_hot in the run named above, with eight runs at once. ngspice falls back to gmin stepping at
+  57 to 80 of its 332 DC points at tt, 167 to 230 at slow_cold and 0 to 10 at fast_hot. The fallback
+  depends on the solver's history in the session rather than on the circuit, and every point that
+  falls back gives the same level (design note on the linearity sweep's gmin stepping).
+- At 125 C and 1.62 V the cells give about 0.75 % more current together than the one-hot runs sum
+  to, which the model leaves out. There its INL lies up to 0.14 LSB from the transistors'
+  (doc/crossings.rst); at the sign-off corners the agreement is within 0.024 LSB.

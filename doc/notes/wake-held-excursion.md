@@ -39,3 +39,13 @@ copy of the committed circuit run with the new measurement.
 The coupling through the gate remains. The hold sink takes 0.1 uA, which can't hold the gate
 against a 0.4 V rise of the well in 15 ns, and the hold line only reaches its level about 200 ns
 after the array current.
+
+## The shunt
+
+The shared drain left 2.4 to 3.0 LSB, and the review of the drawn design found the step's timing:
+VBC comes down first, so the cascodes conduct while the units are off, and every CS node jumps when
+the units turn on as VBP passes about 0.45 V. Moving the VBP clamp's release moved the peak by only
+2 to 3 ns. posvid_load now shunts IOUT to VSS with an nfet of W/L = 4/0.15, gated by READY inverted
+on VDDA, until READY rises. In the CI run named in the README the excursion is 0.20 to 0.38 LSB
+over the corners and samples, and at most 0.378 LSB at the crossings. It is the held_at_zero row
+of signoff/posvid.toml.
