@@ -27,6 +27,21 @@ TAP = (0.295, 1.25, 0.695, 1.75)
 VDDA_ROW = (1.115, 1.915)
 VBP_ROW = (5.425, 5.725)
 
+# Four track slots to a unit row, so that a cascode strip beside the grid stacks its drain tracks at
+# the grid's own pitch and every track runs straight.
+SLOT = PITCH_Y / 4
+TRACK_Y = 0.5
+
+
+def origin(row, col):
+    """Lower left corner of the unit at grid row 'row' and column 'col'; the dummy ring is row and column -1
+    and the grid's size."""
+    return col * PITCH_X, row * PITCH_Y
+
+
+def track_y(slot):
+    return TRACK_Y + slot * SLOT
+
 
 class Drawing:
     """One top cell on the kit's layers, in um."""
@@ -69,10 +84,11 @@ class Drawing:
     def via2(self, x, y):
         self.square("via2", x, y, 0.2)
 
-    def unit(self, x, y, biased):
-        """One array unit at (x, y). A dummy or a spare (biased False) ties its gate and drain to the
+    def unit(self, row, col, biased):
+        """One array unit at grid row 'row' and column 'col'. A dummy or a spare (biased False) ties its gate and drain to the
         source in li, so that it has exactly its schematic's terminals."""
         box, square = self.box, self.square
+        x, y = origin(row, col)
         dx0, dy0, dx1, dy1 = DIFF
         box("diff", x + dx0, y + dy0, x + dx1, y + dy1)
         box("psdm", x + dx0 - 0.125, y + dy0 - 0.125, x + dx1 + 0.125, y + dy1 + 0.125)

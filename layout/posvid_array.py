@@ -3,7 +3,7 @@
 
 import sys
 
-from drawing import CUT, DRAIN_X, GATE_CONTACT, PITCH_X, PITCH_Y, VBP_ROW, Drawing
+from drawing import CUT, DRAIN_X, GATE_CONTACT, PITCH_Y, VBP_ROW, Drawing, origin, track_y
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_array.py OUT.gds")
@@ -11,10 +11,6 @@ if len(sys.argv) != 2:
 GRID = 16
 CELLS = 8
 LSB_CELL = 63
-# Four track slots to a unit row, so the eight tracks of a cell row land on eight cascodes
-# stacked at the same pitch, and every track runs straight.
-SLOT = PITCH_Y / 4
-TRACK_Y = 0.5
 
 # cascode strip, left of the ring; a cascode's diffusion ends at CASCODE_RIGHT
 CASCODE_RIGHT = -7.6
@@ -31,19 +27,9 @@ cut_row, cut_column, via1, via2 = drawing.cut_row, drawing.cut_column, drawing.v
 
 
 # Grid rows count upward and columns rightward from the lower left unit, as xu_ROW_COL names
-# them in spice/posvid_array.spice; the ring is row and column -1 and 16.
-def origin(row, col):
-    return col * PITCH_X, row * PITCH_Y
-
-
-def track_y(slot):
-    return TRACK_Y + slot * SLOT
-
-
-# units and dummies
-
-def unit(row, col, biased):
-    drawing.unit(*origin(row, col), biased)
+# them in spice/posvid_array.spice; the ring is row and column -1 and 16. The eight tracks of a
+# cell row land on the eight cascodes of its strip slots.
+unit = drawing.unit
 
 
 def spare(row, col):

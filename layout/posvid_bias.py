@@ -3,7 +3,7 @@
 
 import sys
 
-from drawing import CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_X, PITCH_Y, VBP_ROW, Drawing
+from drawing import CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, TRACK_Y, VBP_ROW, Drawing, origin, track_y
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_bias.py OUT.gds")
@@ -11,8 +11,6 @@ if len(sys.argv) != 2:
 # master grid of 80 units and the hold unit, at the array's unit and pitch
 GRID = 9
 HOLD = (0, 0)
-SLOT = PITCH_Y / 4
-TRACK_Y = 0.5
 
 # cascode strip, left of the ring
 CASCODE_RIGHT = -7.6
@@ -66,18 +64,8 @@ def via12(x, y):
     via2(x, y)
 
 
-def origin(row, col):
-    return col * PITCH_X, row * PITCH_Y
-
-
-def track_y(slot):
-    return TRACK_Y + slot * SLOT
-
-
 # units and dummies, drawn exactly as the array's
-
-def unit(row, col, biased):
-    drawing.unit(*origin(row, col), biased)
+unit = drawing.unit
 
 
 for row in range(-1, GRID + 1):
