@@ -33,6 +33,14 @@ SLOT = PITCH_Y / 4
 TRACK_Y = 0.5
 
 
+# Cascode strip left of a unit grid: lvt cascodes of L = 1 whose diffusion ends at CASCODE_RIGHT,
+# their gates contacted on the VBC line at VBC_X, and an n-tap strap at STRIP_TAP_X.
+CASCODE_RIGHT = -7.6
+CASCODE_L = 1.0
+STRIP_TAP_X = -7.0
+VBC_X = -20.3
+
+
 def origin(row, col):
     """Lower left corner of the unit at grid row 'row' and column 'col'; the dummy ring is row and column -1
     and the grid's size."""
@@ -122,6 +130,47 @@ class Drawing:
         box("li", x + SOURCE_X - CUT / 2, tap_y - 0.2, x + SOURCE_X + CUT / 2, tap_y + 0.2)
         square("licon", x + SOURCE_X, tap_y, CUT)
         square("mcon", x + SOURCE_X, tap_y, CUT)
+
+    def cascode(self, slot, width, drain_left):
+        """An lvt cascode whose source row lies on track slot 'slot' and whose drain strap reaches left to
+        drain_left. drain_left None draws a dummy, every terminal on VDDA through the strip's tap strap.
+        Returns the drain row's centre."""
+        box, square = self.box, self.square
+        bottom = track_y(slot) - 0.1
+        left = CASCODE_RIGHT - width
+        box("diff", left, bottom, CASCODE_RIGHT, bottom + 0.29 + CASCODE_L + 0.29)
+        gate = (bottom + 0.29, bottom + 0.29 + CASCODE_L)
+        box("poly", VBC_X - 0.2, gate[0], CASCODE_RIGHT + 0.13, gate[1])
+
+        # source row, drain row
+        for row_y in (bottom + 0.145, gate[1] + 0.145):
+            box("li", left + 0.04, row_y - CUT / 2, CASCODE_RIGHT - 0.04, row_y + CUT / 2)
+            self.cut_row(["licon", "mcon"], left + 0.04, CASCODE_RIGHT - 0.04, row_y)
+        box("met1", left, bottom - 0.06, CASCODE_RIGHT, bottom + 0.26)
+        box("met1", left if drain_left is None else drain_left, gate[1] + 0.03, CASCODE_RIGHT, gate[1] + 0.35)
+
+        # gate contact, VBC
+        gy = (gate[0] + gate[1]) / 2
+        square("licon", VBC_X - 0.035, gy, CUT)
+        square("mcon", VBC_X - 0.035, gy, CUT)
+        box("npc", VBC_X - 0.22, gy - 0.185, VBC_X + 0.15, gy + 0.185)
+        box("li", VBC_X - 0.2, gy - 0.115, VBC_X + 0.13, gy + 0.115)
+        box("met1", VBC_X - 0.25, gy - 0.19, VBC_X + 0.25, gy + 0.19)
+        if drain_left is None:
+            box("met1", VBC_X - 0.25, bottom - 0.06, STRIP_TAP_X + 0.15, gate[1] + 0.35)
+        else:
+            self.via1(VBC_X, gy)
+        return gate[1] + 0.19
+
+    def cascode_strip(self, bottom, top):
+        """Implants, lvt marker and the n-tap strap of a cascode strip from y = bottom to top."""
+        box = self.box
+        box("psdm", CASCODE_RIGHT - 12.125, bottom - 0.125, CASCODE_RIGHT + 0.125, top + 0.125)
+        box("lvtn", CASCODE_RIGHT - 12.3, bottom - 0.3, CASCODE_RIGHT + 0.2, top + 0.3)
+        box("tap", STRIP_TAP_X - 0.2, bottom - 0.5, STRIP_TAP_X + 0.2, top + 0.5)
+        box("nsdm", STRIP_TAP_X - 0.325, bottom - 0.625, STRIP_TAP_X + 0.325, top + 0.625)
+        box("li", STRIP_TAP_X - CUT / 2, bottom - 0.46, STRIP_TAP_X + CUT / 2, top + 0.46)
+        self.cut_column(["licon", "mcon"], STRIP_TAP_X, bottom - 0.38, top + 0.38)
 
     def unit_supplies(self, grid, tap_x):
         """VDDA straps over a grid of units in its dummy ring: met1 down every source column and the

@@ -3,7 +3,7 @@
 
 import sys
 
-from drawing import CUT, DRAIN_X, GATE_CONTACT, PITCH_Y, VBP_ROW, Drawing, origin, track_y
+from drawing import CASCODE_RIGHT, DRAIN_X, GATE_CONTACT, PITCH_Y, STRIP_TAP_X, VBC_X, VBP_ROW, Drawing, origin, track_y
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_array.py OUT.gds")
@@ -12,11 +12,7 @@ GRID = 16
 CELLS = 8
 LSB_CELL = 63
 
-# cascode strip, left of the ring; a cascode's diffusion ends at CASCODE_RIGHT
-CASCODE_RIGHT = -7.6
-CASCODE_L = 1.0
-STRIP_TAP_X = -7.0
-VBC_X = -20.3
+# cascode strip, left of the ring
 PIN_X = -21.6
 TRACK_END = -9.7
 VBP_SPINE_X = 107.3
@@ -45,34 +41,10 @@ for row in range(-1, GRID + 1):
 # cascode strip
 
 def cascode(slot, width, output):
-    """An lvt cascode whose source row lies on track slot 'slot'. output None draws a dummy, every
-    terminal on VDDA through the strip's tap strap."""
-    bottom = track_y(slot) - 0.1
-    left = CASCODE_RIGHT - width
-    box("diff", left, bottom, CASCODE_RIGHT, bottom + 0.29 + CASCODE_L + 0.29)
-    gate = (bottom + 0.29, bottom + 0.29 + CASCODE_L)
-    box("poly", VBC_X - 0.2, gate[0], CASCODE_RIGHT + 0.13, gate[1])
-
-    # source row, drain row
-    for row_y in (bottom + 0.145, gate[1] + 0.145):
-        box("li", left + 0.04, row_y - CUT / 2, CASCODE_RIGHT - 0.04, row_y + CUT / 2)
-        cut_row(["licon", "mcon"], left + 0.04, CASCODE_RIGHT - 0.04, row_y)
-    box("met1", left, bottom - 0.06, CASCODE_RIGHT, bottom + 0.26)
-    drain_left = PIN_X if output else left
-    box("met1", drain_left, gate[1] + 0.03, CASCODE_RIGHT, gate[1] + 0.35)
-
-    # gate contact, VBC
-    gy = (gate[0] + gate[1]) / 2
-    square("licon", VBC_X - 0.035, gy, CUT)
-    square("mcon", VBC_X - 0.035, gy, CUT)
-    box("npc", VBC_X - 0.22, gy - 0.185, VBC_X + 0.15, gy + 0.185)
-    box("li", VBC_X - 0.2, gy - 0.115, VBC_X + 0.13, gy + 0.115)
-    box("met1", VBC_X - 0.25, gy - 0.19, VBC_X + 0.25, gy + 0.19)
+    """A cascode of the strip; output None draws a dummy."""
+    drain_y = drawing.cascode(slot, width, PIN_X if output else None)
     if output:
-        via1(VBC_X, gy)
-        label("met1", PIN_X + 0.15, gate[1] + 0.19, output)
-    else:
-        box("met1", VBC_X - 0.25, bottom - 0.06, STRIP_TAP_X + 0.15, gate[1] + 0.35)
+        label("met1", PIN_X + 0.15, drain_y, output)
 
 
 # Slots 0 to 62 take the unary cells in order; LSB1 sits in the LSB cell's own slot and LSB0
@@ -83,18 +55,9 @@ STRIP += [(63, 6.0, "CL1"), (64, 3.0, "CL0"), (65, 12.0, None)]
 for slot, width, output in STRIP:
     cascode(slot, width, output)
 
-strip_bottom = track_y(-1) - 0.1
-strip_top = track_y(65) - 0.1 + 1.58
-box("psdm", CASCODE_RIGHT - 12.125, strip_bottom - 0.125, CASCODE_RIGHT + 0.125, strip_top + 0.125)
-box("lvtn", CASCODE_RIGHT - 12.3, strip_bottom - 0.3, CASCODE_RIGHT + 0.2, strip_top + 0.3)
+drawing.cascode_strip(track_y(-1) - 0.1, track_y(65) - 0.1 + 1.58)
 box("met2", VBC_X - 0.3, track_y(0) + 0.3, VBC_X + 0.3, track_y(64) + 1.1)
 label("met2", VBC_X, track_y(32) + 0.69, "VBC")
-
-# strip tap and its strap
-box("tap", STRIP_TAP_X - 0.2, strip_bottom - 0.5, STRIP_TAP_X + 0.2, strip_top + 0.5)
-box("nsdm", STRIP_TAP_X - 0.325, strip_bottom - 0.625, STRIP_TAP_X + 0.325, strip_top + 0.625)
-box("li", STRIP_TAP_X - CUT / 2, strip_bottom - 0.46, STRIP_TAP_X + CUT / 2, strip_top + 0.46)
-cut_column(["licon", "mcon"], STRIP_TAP_X, strip_bottom - 0.38, strip_top + 0.38)
 
 
 # cell drains and tracks

@@ -3,7 +3,8 @@
 
 import sys
 
-from drawing import CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, TRACK_Y, VBP_ROW, Drawing, origin, track_y
+from drawing import (CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, STRIP_TAP_X, TRACK_Y, VBC_X, VBP_ROW, Drawing, origin,
+                     track_y)
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_bias.py OUT.gds")
@@ -13,10 +14,6 @@ GRID = 9
 HOLD = (0, 0)
 
 # cascode strip, left of the ring
-CASCODE_RIGHT = -7.6
-CASCODE_L = 1.0
-STRIP_TAP_X = -7.0
-VBC_X = -20.3
 TRACK_END = -9.7
 STRIP_SLOTS = (14, 35)
 
@@ -87,36 +84,11 @@ def track(slot):
 
 
 def cascode(slot, active):
-    """An lvt cascode whose source row lies on track slot 'slot', drain to the VBP bus. A dummy has
-    every terminal on VDDA through the strip's tap strap."""
-    width = 12.0
-    bottom = track_y(slot) - 0.1
-    left = CASCODE_RIGHT - width
-    box("diff", left, bottom, CASCODE_RIGHT, bottom + 0.29 + CASCODE_L + 0.29)
-    gate = (bottom + 0.29, bottom + 0.29 + CASCODE_L)
-    box("poly", VBC_X - 0.2, gate[0], CASCODE_RIGHT + 0.13, gate[1])
-
-    # source row, drain row
-    for row_y in (bottom + 0.145, gate[1] + 0.145):
-        box("li", left + 0.04, row_y - CUT / 2, CASCODE_RIGHT - 0.04, row_y + CUT / 2)
-        cut_row(["licon", "mcon"], left + 0.04, CASCODE_RIGHT - 0.04, row_y)
-    box("met1", left, bottom - 0.06, CASCODE_RIGHT, bottom + 0.26)
-    drain_left = VBP_BUS_X - 0.3 if active else left
-    box("met1", drain_left, gate[1] + 0.03, CASCODE_RIGHT, gate[1] + 0.35)
-
-    # gate contact, VBC
-    gy = (gate[0] + gate[1]) / 2
-    square("licon", VBC_X - 0.035, gy, CUT)
-    square("mcon", VBC_X - 0.035, gy, CUT)
-    box("npc", VBC_X - 0.22, gy - 0.185, VBC_X + 0.15, gy + 0.185)
-    box("li", VBC_X - 0.2, gy - 0.115, VBC_X + 0.13, gy + 0.115)
-    box("met1", VBC_X - 0.25, gy - 0.19, VBC_X + 0.25, gy + 0.19)
+    """A 12 um cascode of the strip, drain to the VBP bus; active False draws a dummy."""
+    drain_y = drawing.cascode(slot, 12.0, VBP_BUS_X - 0.3 if active else None)
     if active:
-        via1(VBC_X, gy)
-        via12(VBP_BUS_X, gate[1] + 0.19)
+        via12(VBP_BUS_X, drain_y)
         track(slot)
-    else:
-        box("met1", VBC_X - 0.25, bottom - 0.06, STRIP_TAP_X + 0.15, gate[1] + 0.35)
 
 
 first_slot, last_slot = STRIP_SLOTS
@@ -125,14 +97,7 @@ for slot in range(first_slot, last_slot + 1):
 
 strip_bottom = track_y(first_slot) - 0.1
 strip_top = track_y(last_slot) - 0.1 + 1.58
-box("psdm", CASCODE_RIGHT - 12.125, strip_bottom - 0.125, CASCODE_RIGHT + 0.125, strip_top + 0.125)
-box("lvtn", CASCODE_RIGHT - 12.3, strip_bottom - 0.3, CASCODE_RIGHT + 0.2, strip_top + 0.3)
-
-# strip tap and its strap
-box("tap", STRIP_TAP_X - 0.2, strip_bottom - 0.5, STRIP_TAP_X + 0.2, strip_top + 0.5)
-box("nsdm", STRIP_TAP_X - 0.325, strip_bottom - 0.625, STRIP_TAP_X + 0.325, strip_top + 0.625)
-box("li", STRIP_TAP_X - CUT / 2, strip_bottom - 0.46, STRIP_TAP_X + CUT / 2, strip_top + 0.46)
-cut_column(["licon", "mcon"], STRIP_TAP_X, strip_bottom - 0.38, strip_top + 0.38)
+drawing.cascode_strip(strip_bottom, strip_top)
 
 
 # master drains, one strap a column, the hold unit on a strap of its own
