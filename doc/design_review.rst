@@ -333,7 +333,7 @@ the wake, the step and the linearity sweep. Six findings.
        on the sweep's tolerance). The static sweeps run without the extracted capacitors, which
        carry no DC current and took 40 % of the CPU time, so a run at tt is back under its budget
        of 2.5 CPU minutes. The bench prints ``ngspice_cpu_s`` and ``gmin_fallbacks``.
-     - Every linearity run in CI: 1.5 to 1.9 CPU minutes at tt and 2.9 to 3.3 at slow_cold, with
+     - Every linearity run in CI: 1.6 to 2.1 CPU minutes at tt and 2.8 to 3.6 at slow_cold, with
        57 to 80 and 167 to 230 points of gmin stepping, in the run named in the README.
    * - R27
      - The README and the datasheet carried run history, three copies of the limits and two

@@ -153,7 +153,7 @@ signoff/posvid10.toml ends SIGNOFF OPEN on its placeholder rows.
 Other figures of the same run, worst over corners and samples: the gates of the switch pair cross
 at 0.12 V or below, the off gate sits at 0.81 to 1.29 V just before an edge, and the least cascode
 VSD through the carry is 0.61 V. The held excursion peaks 236 to 296 ns after PD falls. A
-linearity run takes 1.5 to 1.9 CPU minutes at tt and 2.9 to 3.3 at slow_cold, and falls back to
+linearity run takes 1.6 to 2.1 CPU minutes at tt and 2.8 to 3.6 at slow_cold, and falls back to
 gmin stepping at 57 to 80 of its points at tt and 167 to 230 at slow_cold (design note on the
 linearity sweep's gmin stepping). `make crossings` runs every bench at six crossings of the ranges
 outside these corners (doc/crossings.rst). Every row holds there but two. The model agreement
@@ -165,8 +165,8 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit 77cfe2e on 2026-12-23 with ../shared beside it and an
-empty HOME: green, 1110 s of wall time and 105 CPU minutes, with 8 simulations at a time on 8
+Run: `.ci/run` in a fresh clone of commit ad65ee0 on 2026-12-23 with ../shared beside it and an
+empty HOME: green, 1036 s of wall time and 100 CPU minutes, with 8 simulations at a time on 8
 CPUs.
 
 ## Posvid10

@@ -127,7 +127,7 @@ Every binding row is met, and so are both stretch rows. The drawn core's own con
 the INL row again on the same extracted netlists, with the same result, after DRC in Magic's full
 rules and the kit's KLayout deck, LVS by netgen and extraction of all four blocks.
 
-Run: `.ci/run` in a fresh clone of commit 77cfe2e on 2026-12-23, with ../shared beside it and an
+Run: `.ci/run` in a fresh clone of commit ad65ee0 on 2026-12-23, with ../shared beside it and an
 empty HOME, the same run as the README's results; tools/datasheet_rows.py wrote the table from that
 run's folders. Every configuration ended as it should: the macro's and the drawn core's SIGNOFF
 PASS, and Posvid10's placeholder SIGNOFF OPEN.
@@ -208,7 +208,7 @@ tools/plot_layout.py the block pictures (`make layout-picture`).
 - The switch wells sit on CS for headroom. Hot and near full scale, the off IOUT switch's drain
   junction to its well is then forward biased by up to 0.47 V (ss, 1.62 V, 125 C), which takes
   20 to 45 nA from IOUT. The INL figures include it.
-- A linearity run takes 1.5 to 1.9 CPU minutes at tt, 2.9 to 3.3 at slow_cold and 0.7 to 0.9 at
+- A linearity run takes 1.6 to 2.1 CPU minutes at tt, 2.8 to 3.6 at slow_cold and 0.7 to 0.9 at
   fast_hot in the run named above, with eight runs at once. ngspice falls back to gmin stepping at
   57 to 80 of its 332 DC points at tt, 167 to 230 at slow_cold and 0 to 10 at fast_hot. The fallback
   depends on the solver's history in the session rather than on the circuit, and every point that
