@@ -2,14 +2,14 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-ANALOG_BENCHES := linearity step wake walk powerdown active
+ANALOG_BENCHES := linearity step wake walk powerdown active supply
 BENCHES := $(ANALOG_BENCHES) spectrum logic flow
 GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
 
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages netlists generated unit sim crossings headroom signoff plots cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings headroom bias-supply switch-leak signoff plots cpu-times test clean
 
 all: cosim netlists layout
 
@@ -68,10 +68,25 @@ headroom: all
 	signoff sim signoff/posvid.toml headroom --corner tt --schematic
 	signoff sim signoff/posvid.toml headroom --corner slow_cold --schematic
 
+# the bias's array current against VDDA and its sink stack, at every corner
+bias-supply: all
+	signoff sim signoff/posvid.toml bias_supply --corner tt,slow_cold,fast_hot --schematic
+
+# The off switch's leakage at slow_cold and at both hot low-supply crossings, each at its full scale
+# (from the linearity runs of the crossing rows)
+switch-leak: all
+	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at full_scale=0.66 --schematic
+	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at temp=125 --schematic
+	signoff sim signoff/posvid.toml switch_leak --corner fast_hot --at vdd=1.62 --at full_scale=0.56 --schematic
+
 # every configuration, each to its verdict, before the loop reports
+# GNU time writes each configuration's CPU time (user and system seconds) to build/cpu/NAME.txt.
 signoff: all
-	@failed=""; \
-	for config in $(CONFIGS); do signoff run -j $(SIGNOFF_JOBS) $$config || failed="$$failed $$config"; done; \
+	@mkdir -p build/cpu; failed=""; \
+	for config in $(CONFIGS); do \
+	  /usr/bin/time -f "%U %S" -o build/cpu/$$(basename $$config .toml).txt signoff run -j $(SIGNOFF_JOBS) $$config \
+	    || failed="$$failed $$config"; \
+	done; \
 	if [ -n "$$failed" ]; then echo "Configurations that failed:$$failed"; exit 1; fi
 
 # Datasheet plots and its table of rows, from the last signoff run (the plots are committed)

@@ -399,3 +399,104 @@ built yet (signoff/pending lists the variant). R32 concerns the drawn core.
        CS and CL lines run 11 to 61 um, and each has its own estimate (doc/floorplan.rst).
      - signoff's ``CELL.area_um2`` of every drawn block, and the step rows in CI with the
        per-line estimates.
+
+The drawn core, and the repair of the switch cell and the bias
+--------------------------------------------------------------
+
+The landed core with every leaf drawn was read once more (R33, R34, R40), and the plan for the
+stages after it was reviewed twice, once as a whole (R35 to R39) and once for the supply-sensitivity
+fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix, as built
+     - Test or run that covers it
+   * - R33
+     - At ss, 1.62 V, 125 C with resistors high, the hold sink pinned the off switch's gate 0.17 V
+       above CS, each switch leaked about 4 nA, code 0 sat at 0.24 LSB and the unary sweep bowed by
+       0.16 LSB; the model's constant leakage missed the transistors by 0.144 LSB there.
+     - Failed model agreement at a crossing; would take most of Posvid10's INL there
+     - lvt followers and 40 hold diodes in place of 10, so each hold sink takes about 25 to 29 nA;
+       the model carries the off switches' leakage as a function of the steered output's level
+       (design note on the off switch's leakage).
+     - ``make switch-leak``; the rows crossing_slow_hot_inl and crossing_slow_hot_model_agreement
+       in CI, whose linearity run prints zero_lsb, off_gate_margin_v and model_leak_na.
+   * - R34
+     - signoff marks the deck benches' rows "met on the schematic" while the README said every
+       figure came from the extracted core.
+     - Minor (documents)
+     - The README and the datasheet say that the kit's sky130_fd_sc_hd__buf_1 cells at the logic
+       interface are simulated from the kit's SPICE netlist, which signoff counts as schematic,
+       while every Posvid block in those rows is extracted.
+     - A read of README.md and doc/datasheet.md against signoff's table.
+   * - R35
+     - CI's CPU: Posvid took 97 minutes, about 240 with Posvid10 on the plan's figures, more than two
+       CPUs finish inside two hours.
+     - Threatens CI's limit
+     - The model-moving fault moved from the drawn core's configuration, where it reran twelve
+       linearity runs, to signoff/posvid.toml on the model_inl row, one nominal run at tt.
+       ``.ci/run`` prints each configuration's CPU minutes.
+     - ``.ci/run``'s printed CPU minutes per configuration, in the README.
+   * - R36
+     - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code
+       0, so today's cell would leave 2.4 LSB in Posvid10.
+     - Takes Posvid10's INL margin
+     - The bound is per off switch, at most 0.15 nA, so 0.01 LSB of Posvid at code 0.
+     - ``make switch-leak`` (0.127 and 0.116 nA a switch at the two crossings, schematic); zero_lsb
+       and model_leak_na of the crossing rows' linearity runs.
+   * - R37
+     - At ff, 1.62 V, 125 C the gate stood 0.4 V above CS and still leaked 3.2 nA, so a gate margin
+       is no bound.
+     - Medium for Posvid, high for Posvid10
+     - The bound is stated in current at both crossings, and both are rows.
+     - crossing_fast_hot_low_inl and crossing_fast_hot_low_model_agreement in CI.
+   * - R38
+     - Neither named fix reaches the bound alone: an lvt follower with 0.1 uA of hold leaves 0.30 V
+       of margin, and the hold alone would need 1.3 nA and a 0.3 us off gate.
+     - Would steer to a wrong fix
+     - Both together, with the hold cut to about a quarter. The off gate holds its level before
+       every edge, and the gates cross at 0.085 V or below at the three corners.
+     - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row.
+   * - R40
+     - The full scale moved 10.1 %/V with VDDA at tt (12.7 at slow_cold, 7.8 at fast_hot), because
+       the x8 sink's drain is VBP, which follows VDDA.
+     - Major for a rail reference
+     - A wide-swing cascoded mirror with its own gate drive (design note on the bias's supply
+       sensitivity). The row is not met at slow_cold yet and stays in signoff/pending.
+     - The supply_sensitivity row (benches/supply.spice) at every corner, and ``make
+       bias-supply``.
+   * - R41
+     - The sink alone moves 10.1 %/V; the rest of the core gives 0.02 to 0.04 %/V.
+     - Medium (misdirected the fix)
+     - The fix is on the sink alone. With an ideal sink the rest gives at most 0.046 %/V.
+     - ``make bias-supply`` prints the array current's slope at every corner.
+   * - R42
+     - A low-voltage cascode meets 0.3 %/V at fast_hot only when large; fast_hot binds.
+     - Major
+     - With its own gate drive the cascode runs the sinks at 6.6 Ut at fast_hot, 0.18 %/V endpoint
+       there; slow_cold now binds (0.60 %/V steepest step).
+     - ``make bias-supply`` at fast_hot and slow_cold.
+   * - R43
+     - With the cascode's gates on the IREF node, the 80/4 size slowed that node to 1.25 us and the
+       wake missed by 4.4 LSB.
+     - Major
+     - The cascode gates sit on VCN, fed by 10 uA of its own. VBP settles within 65 uV by 0.49 us
+       at slow_cold, as before.
+     - The wake and held_at_zero rows at every corner in CI.
+   * - R44
+     - A resistor that sets the sink's VDS moves the wrong way across corners.
+     - Medium
+     - The sinks' VDS comes from the VCN diode's near-PTAT step over the cascodes' VGS: 0.165 V at
+       slow_cold, 0.226 V at fast_hot.
+     - ``make bias-supply`` prints the sink stack's VDS and Vdsat at every corner.
+   * - R45
+     - The endpoint slope hides the worst local slope at low supply.
+     - Medium
+     - The row's figure is the larger of the endpoint slope and the steepest 60 mV step, over the
+       full scale at the corner's own VDDA, with VDDD at the corner's value.
+     - The supply_sensitivity row; tests/test_measure.py tests the measurement.

@@ -21,8 +21,8 @@ The macro has two bands, with a 6 um channel between them for the output, hold a
    +--------------------------------------------------------------+
    |                      channel, 6 um                           |
    +--------------------------------------------------------------+
-   | posvid_logic (routed)     | load |      posvid_bias          |  104 um
-   | about 104 x 104 um        |      |      85.1 x 99.1 um       |
+   | posvid_logic (routed)     | load |      posvid_bias          |  122 um
+   | about 104 x 104 um        |      |      85.1 x 122.0 um      |
    +--------------------------------------------------------------+
                                210.2 um
 
@@ -88,9 +88,9 @@ drawn core's own configuration, and the flow's die area for the logic.
      - 18450
      - about 100 x 130 for the unit grid alone (the grid is 100 x 130)
    * - posvid_bias
-     - 85.1 x 99.1
-     - 8437
-     - about 90 x 90 (8100); 4 % over
+     - 85.1 x 122.0
+     - 10381
+     - about 90 x 90 (8100); 28 % over, since the cascoded mirror (R40) added two rows of cascodes
    * - posvid_switch, 65 cells
      - 8.4 x 10.0 each
      - 65 x 84 = 5460
@@ -105,13 +105,13 @@ drawn core's own configuration, and the flow's die area for the logic.
      -
    * - Sum of the blocks
      -
-     - 43347
+     - 45291
      -
    * - Macro, the bounding box above
-     - 210.2 x 252.8
-     - 53139 (0.053 mm²)
+     - 210.2 x 270.8
+     - 56922 (0.057 mm²)
      -
 
-The channels and the spare corners take the other 9792 um², 18 % of the macro. The floorplan is not
+The channels and the spare corners take the other 11631 um², 20 % of the macro. The floorplan is not
 drawn, so these routes and the bounding box are estimates. Every block in it is drawn, extracted
 and signed off.

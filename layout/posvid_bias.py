@@ -2,6 +2,8 @@
 """Draws posvid_bias with klayout.db: $PYTHON_EXE layout/posvid_bias.py OUT.gds"""
 
 import sys
+from collections import defaultdict
+from itertools import groupby
 
 from drawing import (CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, STRIP_TAP_X, TRACK_Y, VBC_X, VBP_ROW, Drawing, origin,
                      track_y)
@@ -25,24 +27,44 @@ VBC_RISER_X = -4.8
 VBC_JOIN_Y = 29.6
 LEFT_EDGE = -22.6
 
-# NMOS mirror, two rows of W=5 fingers either side of one p-tap row
-MIRROR_X = -4.0
-MIRROR_W = 5.0
-MIRROR_L = 2.0
+# NMOS mirror and its cascodes, fingers of L = 2 in pairs around their drain
+FINGER_L = 2.0
 INNER_SD = 0.43
 END_SD = 0.29
-ROW_DIFF = {0: (-19.25, -14.25), 1: (-13.0, -8.0)}
-SUB_TAP = (-21.2, -13.85, 49.9, -13.40)
-VSS_RAIL = (-14.05, -13.2)
-# pair order, S a sink, D the diode, V the VBC branch. The second row swaps D and V, so the
-# three groups share one centroid in both directions.
-PAIRS = {0: "SSSSDVSSSS", 1: "SSSSVDSSSS"}
-PAIR_NET = {"S": "VBP", "D": "IREF", "V": "VBC"}
-BUS_Y = {
-    0: {"VBC": -18.5, "IREF": -16.75, "VBP": -15.0},
-    1: {"IREF": -12.2, "VBP": -10.5, "VBC": -8.8},
+DIFF_SPACE = 0.27
+# drain and source of each kind of pair: S a sink, D the diode, V the VBC branch, C an output
+# cascode, I the input cascode
+PAIR_NETS = {
+    "S": ("sink_mid", "VSS"), "D": ("diode_mid", "VSS"), "V": ("VBC", "VSS"),
+    "C": ("VBP", "sink_mid"), "I": ("IREF", "diode_mid"),
 }
+TAP_LEFT = -21.2
+
+# mirror, two rows of W=5 either side of the p-tap row. The second row swaps D and V, so the three
+# groups share one centroid in both directions.
+MIRROR_X = -4.0
+MIRROR_TAP_Y = -13.625
+MIRROR_ROWS = [
+    (MIRROR_X, -19.25, -14.25, -1, "SSSSDVSSSS", {"VBC": -18.5, "diode_mid": -16.75, "sink_mid": -15.0}),
+    (MIRROR_X, -13.0, -8.0, 1, "SSSSVDSSSS", {"diode_mid": -11.1, "sink_mid": -10.0, "VBC": -8.8}),
+]
+IREF_LINE_Y = -12.2
+
+# cascodes below, two rows of W=10 either side of a second p-tap row, the input pair in the middle
+CASCODE_X = -2.0
+CASCODE_TAP_Y = -31.725
+CASCODE_ROWS = [
+    (CASCODE_X, -31.1, -21.1, 1, "CCCCICCCC", {"VBP": -22.6, "IREF": -24.6, "sink_mid": -26.6, "diode_mid": -28.6}),
+    (CASCODE_X, -42.35, -32.35, -1, "CCCCICCCC", {"diode_mid": -34.85, "sink_mid": -36.85, "IREF": -38.85, "VBP": -40.85}),
+]
+
+# met3 risers between the rows and out to the rest of the block
 IREF_X = 21.4
+RISER_X = {
+    "VBP": VBP_SPINE_X, "VBC": VBC_RISER_X, "IREF": IREF_X, "sink_mid": 18.6, "diode_mid": 24.2,
+    "VCN": -21.4,
+}
+VSS_LINK_X = -22.3
 
 # small devices beside the mirror and under the strip
 VHOLD_X = -11.5
@@ -173,108 +195,179 @@ def poly_contact(x, y, metal=True):
         box("met1", x - 0.2, y - 0.155, x + 0.2, y + 0.155)
 
 
-def to_tap(x, y):
-    """Strap a source strip, whose cuts end at y, to the p-tap row in li and met1."""
-    box("li", x - CUT / 2, y, x + CUT / 2, TAP_Y)
-    box("met1", x - 0.16, y, x + 0.16, TAP_Y)
+def to_tap(x, y, tap_y=MIRROR_TAP_Y):
+    """Strap a source strip, whose cuts end at y, to the p-tap row at tap_y in li and met1."""
+    box("li", x - CUT / 2, y, x + CUT / 2, tap_y)
+    box("met1", x - 0.16, y, x + 0.16, tap_y)
 
 
-# p-tap row, the one substrate tie
-TAP_Y = (SUB_TAP[1] + SUB_TAP[3]) / 2
-box("tap", *SUB_TAP)
-box("psdm", SUB_TAP[0] - 0.125, SUB_TAP[1] - 0.125, SUB_TAP[2] + 0.125, SUB_TAP[3] + 0.125)
-box("li", SUB_TAP[0] + 0.02, TAP_Y - 0.115, SUB_TAP[2] - 0.02, TAP_Y + 0.115)
-cut_row(["licon", "mcon"], SUB_TAP[0] + 0.1, SUB_TAP[2] - 0.1, TAP_Y)
-box("met1", LEFT_EDGE, VSS_RAIL[0], SUB_TAP[2], VSS_RAIL[1])
-label("met1", LEFT_EDGE + 0.2, TAP_Y, "VSS")
+def diode_link(drain, pad, y):
+    """li up a drain strip from y, and over to its own gate pad."""
+    box("li", min(drain, pad[0]) - CUT / 2, pad[1] - 0.115, max(drain, pad[0]) + CUT / 2, pad[1] + 0.115)
+    box("li", drain - CUT / 2, y, drain + CUT / 2, pad[1])
 
 
-# NMOS mirror
+# met3 risers, drawn at the end through every via2 that joins them
+stops = defaultdict(list)
 
-def mirror_row(row):
-    """22 fingers: a dummy at each end and ten pairs, each pair two fingers around its drain.
-    Returns the right end of the diffusion."""
-    y0, y1 = ROW_DIFF[row]
-    strips, gates = finger_row("n", MIRROR_X, y0, MIRROR_W, MIRROR_L, 22)
-    outward = -1 if row == 0 else 1
-    bar_y = (y0 if row == 0 else y1) + outward * 0.575
-    inner_end = (y1 if row == 0 else y0) - outward * 0.13
+
+def to_riser(net, x, y):
+    """via1 at (x, y), and met2 from it to the net's riser."""
+    riser = RISER_X[net]
+    via1(x, y)
+    box("met2", min(x, riser) - 0.25, y - 0.2, max(x, riser) + 0.25, y + 0.2)
+    via2(riser, y)
+    stops[net].append(y)
+
+
+def substrate_tap(right, y):
+    """p-tap row centred on y from TAP_LEFT, with its VSS rail on met1 from the left edge."""
+    box("tap", TAP_LEFT, y - 0.225, right, y + 0.225)
+    box("psdm", TAP_LEFT - 0.125, y - 0.35, right + 0.125, y + 0.35)
+    box("li", TAP_LEFT + 0.02, y - 0.115, right - 0.02, y + 0.115)
+    cut_row(["licon", "mcon"], TAP_LEFT + 0.1, right - 0.1, y)
+    box("met1", LEFT_EDGE, y - 0.425, right, y + 0.425)
+
+
+def pair_row(x, y0, y1, outward, pairs, buses):
+    """Fingers in pairs around their drain over diffusion y0..y1 from x, with a dummy at each end
+    and the gate bar above (outward 1) or below (-1). VSS strips go to the p-tap row on the other
+    side, every other strip to its net's bus in buses, and each bus runs to its riser. Returns the
+    bar's centre, the gates' left edges and the right end of the diffusion."""
+    # The diffusion breaks where the source net changes, and a dummy takes its row's outer source net.
+    islands = [list(group) for _, group in groupby(pairs, lambda kind: PAIR_NETS[kind][1])]
+    left, strips, gates = x, [], []
+    for index, island in enumerate(islands):
+        first, last = index == 0, index == len(islands) - 1
+        island_strips, island_gates = finger_row("n", x, y0, y1 - y0, FINGER_L, 2 * len(island) + first + last)
+        source = PAIR_NETS[island[0]][1]
+        nets = [source] * first
+        for kind in island:
+            nets += [source, PAIR_NETS[kind][0]]
+        strips += zip(island_strips, nets + [source] * (1 + last))
+        gates += island_gates
+        x = island_strips[-1] + END_SD / 2 + DIFF_SPACE
+    right = x - DIFF_SPACE
+    # The gaps are narrower than the nsdm spacing, so one nsdm covers the row.
+    box("nsdm", left - 0.125, y0 - 0.125, right + 0.125, y1 + 0.125)
+
+    bar_y = (y1 if outward > 0 else y0) + outward * 0.575
+    inner_end = (y0 if outward > 0 else y1) - outward * 0.13
     for g in gates:
-        box("poly", g, inner_end, g + MIRROR_L, bar_y + outward * 0.225)
-    box("poly", gates[1], bar_y - 0.225, gates[-2] + MIRROR_L, bar_y + 0.225)
+        box("poly", g, inner_end, g + FINGER_L, bar_y + outward * 0.225)
+    box("poly", gates[1], bar_y - 0.225, gates[-2] + FINGER_L, bar_y + 0.225)
 
-    for k, x in enumerate(strips):
+    for x, net in strips:
         low, high = sd_column(x, y0, y1)
-        outer = low if row == 0 else high
-        if k % 2 == 1 or k in (0, len(strips) - 1):
-            to_tap(x, high if row == 0 else low)
-            continue
-        kind = PAIRS[row][(k - 2) // 2]
-        via1(x, BUS_Y[row][PAIR_NET[kind]])
-        if kind == "D":
-            # diode drain to the gate bar
-            poly_contact(x, bar_y, metal=False)
-            box("li", x - CUT / 2, bar_y, x + CUT / 2, outer)
+        inner, outer = (low, high) if outward > 0 else (high, low)
+        if net == "VSS":
+            to_tap(x, inner)
+        else:
+            via1(x, buses[net])
 
-    # end dummies, gate to the outer VSS strip
-    for gate, x in ((gates[0], strips[0]), (gates[-1], strips[-1])):
-        centre = gate + MIRROR_L / 2
+    # end dummies, gate to the outer strip
+    for gate, (x, _) in ((gates[0], strips[0]), (gates[-1], strips[-1])):
+        centre = gate + FINGER_L / 2
         poly_contact(centre, bar_y, metal=False)
         box("li", min(x, centre) - CUT / 2, bar_y - 0.115, max(x, centre) + CUT / 2, bar_y + 0.115)
-        box("li", x - CUT / 2, bar_y, x + CUT / 2, y0 if row == 0 else y1)
-    return strips[-1] + END_SD / 2
+        box("li", x - CUT / 2, bar_y, x + CUT / 2, outer)
+
+    for net, y in buses.items():
+        ends = [x for x, strip_net in strips if strip_net == net] + [RISER_X[net]]
+        box("met2", min(ends) - 0.2, y - 0.2, max(ends) + 0.2, y + 0.2)
+        via2(RISER_X[net], y)
+        stops[net].append(y)
+    return bar_y, gates, right
 
 
-for row in (0, 1):
-    mirror_right = mirror_row(row)
+# NMOS mirror, gate bars to the IREF riser
+for row in MIRROR_ROWS:
+    bar_y, _, right = pair_row(*row)
+    poly_contact(IREF_X + 0.4, bar_y)
+    to_riser("IREF", IREF_X + 0.4, bar_y)
+substrate_tap(right + END_SD, MIRROR_TAP_Y)
+label("met1", LEFT_EDGE + 0.2, MIRROR_TAP_Y, "VSS")
+
+
+# cascodes, gate bars to the VCN riser, tap rail to the mirror's on met2
+for row in CASCODE_ROWS:
+    bar_y, gates, right = pair_row(*row)
+    poly_contact(gates[1] + FINGER_L / 2, bar_y)
+    to_riser("VCN", gates[1] + FINGER_L / 2, bar_y)
+substrate_tap(right + END_SD, CASCODE_TAP_Y)
+lower_edge = bar_y - 0.225
+
+for y in (MIRROR_TAP_Y, CASCODE_TAP_Y):
+    via1(VSS_LINK_X, y)
+box("met2", VSS_LINK_X - 0.15, CASCODE_TAP_Y - 0.2, VSS_LINK_X + 0.15, MIRROR_TAP_Y + 0.2)
 
 
 # clamps and inverter on PD, above the tap row
 
-def pd_device(x, width, length):
-    """Single nfet from (x, SMALL_Y), source strip on the left to the tap row, gate pad above.
+def single_nfet(x, y, width, length, tap_y=MIRROR_TAP_Y):
+    """Single nfet from (x, y), source strip on the left to the tap row at tap_y, gate pad above.
     Returns the drain strip and the pad."""
-    strips, gates = finger_row("n", x, SMALL_Y, width, length, 1)
-    low, _ = sd_column(strips[0], SMALL_Y, SMALL_Y + width)
-    to_tap(strips[0], low)
-    sd_column(strips[1], SMALL_Y, SMALL_Y + width)
-    pad = (gates[0] + length / 2, SMALL_Y + width + 0.385)
-    box("poly", gates[0], SMALL_Y - 0.13, gates[0] + length, pad[1] + 0.165)
+    strips, gates = finger_row("n", x, y, width, length, 1)
+    low, _ = sd_column(strips[0], y, y + width)
+    to_tap(strips[0], low, tap_y)
+    sd_column(strips[1], y, y + width)
+    pad = (gates[0] + length / 2, y + width + 0.385)
+    box("poly", gates[0], y - 0.13, gates[0] + length, pad[1] + 0.165)
     poly_contact(*pad)
     return strips[1], pad
 
 
 SMALL_Y = -13.0
-inv_drain, inv_pad = pd_device(-20.5, 0.42, 2.0)
-vhold_clamp_drain, vhold_clamp_pad = pd_device(-15.5, 0.42, 1.0)
-iref_clamp_drain, iref_clamp_pad = pd_device(-9.5, 2.0, 0.5)
+inv_drain, inv_pad = single_nfet(-20.5, SMALL_Y, 0.42, 2.0)
+vhold_clamp_drain, vhold_clamp_pad = single_nfet(-15.5, SMALL_Y, 0.42, 1.0)
+iref_clamp_drain, iref_clamp_pad = single_nfet(-9.5, SMALL_Y, 2.0, 0.5)
 
 small_drain_y = SMALL_Y + 0.21
 via1(inv_drain, small_drain_y)
 via1(vhold_clamp_drain, small_drain_y)
 box("met2", vhold_clamp_drain - 0.2, small_drain_y - 0.2, VHOLD_X + 0.15, small_drain_y + 0.2)
-via1(iref_clamp_drain, BUS_Y[1]["IREF"])
+to_riser("IREF", iref_clamp_drain, IREF_LINE_Y)
+
+# XN_VCN, diode above the cascodes' tap row
+vcn_y = CASCODE_TAP_Y + 0.625
+vcn_drain, vcn_pad = single_nfet(-20.5, vcn_y, 1.5, 1.0, CASCODE_TAP_Y)
+diode_link(vcn_drain, vcn_pad, vcn_y + 0.75)
+to_riser("VCN", vcn_drain, vcn_y + 0.75)
 
 
-# hold diodes below the tap row, gates on one bar, drains on the bar and the VHOLD line
+# hold diodes below the tap row, four rows of ten
+# Each pair of rows has its drains on the gate bar between them, under a VHOLD line. The sources
+# cross the bars in li only, up to the top row's, so the one tap row ties all four rows.
 
+HOLD_X = -21.0
 HOLD_Y = -14.67
-hold_strips, hold_gates = finger_row("n", -21.0, HOLD_Y, 0.42, 1.0, 10)
-hold_bar_y = HOLD_Y - 0.575
+HOLD_PAIR_PITCH = 2.3
+hold_bars = [HOLD_Y - 0.575 - pair * HOLD_PAIR_PITCH for pair in range(2)]
+for bar_y in hold_bars:
+    for y in (bar_y + 0.575, bar_y - 0.995):
+        hold_strips, hold_gates = finger_row("n", HOLD_X, y, 0.42, 1.0, 10)
+        for x in hold_strips:
+            low, high = sd_column(x, y, y + 0.42)
+        for x in hold_strips[1::2]:
+            box("li", x - CUT / 2, bar_y, x + CUT / 2, low if y > bar_y else high)
+    box("poly", hold_gates[0], bar_y - 0.225, hold_gates[-1] + 1.0, bar_y + 0.225)
+    for x in hold_strips[1::2]:
+        poly_contact(x, bar_y)
+    box("met1", LEFT_EDGE, bar_y - 0.155, hold_strips[-2] + 0.2, bar_y + 0.155)
+    via1(VHOLD_X, bar_y)
+
+hold_top, hold_bottom = HOLD_Y + 0.42, hold_bars[-1] - 0.995
 for g in hold_gates:
-    box("poly", g, HOLD_Y + 0.42 + 0.13, g + 1.0, hold_bar_y)
-box("poly", hold_gates[0], hold_bar_y - 0.225, hold_gates[-1] + 1.0, hold_bar_y + 0.225)
-for k, x in enumerate(hold_strips):
-    low, high = sd_column(x, HOLD_Y, HOLD_Y + 0.42)
-    if k % 2 == 0:
-        to_tap(x, high)
-    else:
-        poly_contact(x, hold_bar_y)
-        box("li", x - CUT / 2, hold_bar_y, x + CUT / 2, low)
-box("met1", LEFT_EDGE, hold_bar_y - 0.155, hold_strips[-2] + 0.2, hold_bar_y + 0.155)
-via1(VHOLD_X, hold_bar_y)
-box("met2", VHOLD_X - 0.15, hold_bar_y - 0.2, VHOLD_X + 0.15, hold_y + TRACK_Y + 0.15)
-label("met1", LEFT_EDGE + 0.2, hold_bar_y, "VHOLD")
+    box("poly", g, hold_bottom - 0.13, g + 1.0, hold_top + 0.13)
+for x in hold_strips[::2]:
+    box("li", x - CUT / 2, hold_bottom + 0.2, x + CUT / 2, hold_top - 0.2)
+    to_tap(x, hold_top - 0.2)
+
+# The middle rows sit closer than the nsdm spacing, so one nsdm covers all four.
+box("nsdm", HOLD_X - 0.125, hold_bottom - 0.125, hold_strips[-1] + END_SD / 2 + 0.125, hold_top + 0.125)
+
+box("met2", VHOLD_X - 0.15, hold_bars[-1] - 0.2, VHOLD_X + 0.15, hold_y + TRACK_Y + 0.15)
+label("met1", LEFT_EDGE + 0.2, hold_bars[0], "VHOLD")
 
 
 # small PMOS in the n-well under the strip, sources to the VDDA strap on met1
@@ -322,10 +415,15 @@ vbc_drain, vbc_gate = pmos(-20.445, 25.0, 1.0, 1.25)
 vbc_pad = (vbc_gate + 0.625, 26.385)
 box("poly", vbc_gate, 24.87, vbc_gate + 1.25, vbc_pad[1] + 0.165)
 poly_contact(*vbc_pad, metal=False)
-box("li", vbc_drain - CUT / 2, vbc_pad[1] - 0.115, vbc_pad[0], vbc_pad[1] + 0.115)
-box("li", vbc_drain - CUT / 2, 25.5, vbc_drain + CUT / 2, vbc_pad[1])
+diode_link(vbc_drain, vbc_pad, 25.5)
 via1(vbc_drain, 25.5)
-box("lvtn", -20.8, 24.6, -18.3, 26.8)
+
+# XP_VCN above it on the same gate, drain out left of the VBC bus to the VCN riser
+vcn_feed_drain, _ = pmos(-20.445, 26.9, 1.0, 1.25)
+box("poly", vbc_gate, vbc_pad[1], vbc_gate + 1.25, 28.03)
+box("met1", -21.25, 27.24, vcn_feed_drain, 27.56)
+to_riser("VCN", -21.05, 27.4)
+box("lvtn", -20.8, 24.6, -18.3, 28.1)
 
 
 # PD to the four gates
@@ -336,30 +434,23 @@ for x, y in (vhold_clamp_pad, iref_clamp_pad):
     box("met1", x - 0.15, y, x + 0.15, PD_Y)
 
 
-# mirror buses and their joins
-for row in (0, 1):
-    iref_left = MIRROR_X if row == 0 else iref_clamp_drain - 0.2
-    for net, left in (("VBP", MIRROR_X), ("IREF", iref_left), ("VBC", VBC_RISER_X - 0.3)):
-        y = BUS_Y[row][net]
-        box("met2", left, y - 0.2, mirror_right, y + 0.2)
-    via2(VBP_SPINE_X, BUS_Y[row]["VBP"])
-    via2(VBC_RISER_X, BUS_Y[row]["VBC"])
-    via2(IREF_X, BUS_Y[row]["IREF"])
+# met3 risers, each through its stops
+stops["IREF"].append(lower_edge + 0.2)
+stops["VBP"].append(VBP_JOIN_Y)
+stops["VBC"].append(VBC_JOIN_Y)
+for net, x in RISER_X.items():
+    box("met3", x - 0.2, min(stops[net]) - 0.2, x + 0.2, max(stops[net]) + 0.2)
 
-# IREF leaves at the diodes, straight down to the lower edge
-box("met3", IREF_X - 0.2, -20.3, IREF_X + 0.2, BUS_Y[1]["IREF"] + 0.2)
-label("met3", IREF_X, -20.1, "IREF")
+# IREF leaves at the input cascodes, straight down to the lower edge
+label("met3", IREF_X, lower_edge + 0.2, "IREF")
 
-
-# VBP bus beside the strip and spine through the comb, joined over the top ring row
+# VBP bus beside the strip, joined over the top ring row to the spine through the comb
 box("met3", VBP_BUS_X - 0.2, 20.3, VBP_BUS_X + 0.2, VBP_JOIN_Y + 0.2)
-box("met3", VBP_SPINE_X - 0.2, BUS_Y[0]["VBP"] - 0.2, VBP_SPINE_X + 0.2, VBP_JOIN_Y + 0.2)
 box("met3", VBP_BUS_X - 0.2, VBP_JOIN_Y - 0.2, VBP_SPINE_X + 0.2, VBP_JOIN_Y + 0.2)
 label("met3", VBP_BUS_X, 60.0, "VBP")
 
-# VBC bus down to the clamp, riser from the mirror through the ring's left column
+# VBC bus down to the clamp, joined to the riser through the ring's left column
 box("met2", VBC_X - 0.3, 22.7, VBC_X + 0.3, track_y(last_slot) + 1.1)
-box("met3", VBC_RISER_X - 0.2, BUS_Y[0]["VBC"] - 0.2, VBC_RISER_X + 0.2, VBC_JOIN_Y + 0.2)
 box("met3", VBC_X - 0.2, VBC_JOIN_Y - 0.2, VBC_RISER_X + 0.2, VBC_JOIN_Y + 0.2)
 via2(VBC_X, VBC_JOIN_Y)
 label("met2", VBC_X, 50.0, "VBC")

@@ -162,8 +162,9 @@ def buffer(side, drain_strap):
     side.square("mcon", gate[0], gate[1], CUT)
     side.via1(gate[0], gate[1])
 
-    # follower: VDDA, DB or D, GA
+    # lvt follower: VDDA, DB or D, GA
     vdda, pullup_gate, ga = mos(side, PULLUP_X, PULLUP_Y, 0.42, 0.5, "top", (True, True))
+    side.box("lvtn", PULLUP_X - 0.18, PULLUP_Y - 0.18, ga + SD / 2 + 0.18, PULLUP_Y + 0.42 + 0.18)
     side.square("mcon", pullup_gate[0], pullup_gate[1], CUT)
     side.box("met1", pullup_gate[0] - 0.13, pullup_gate[1] - 0.16,
              pullup_gate[0] + 0.13, pullup_gate[1] + 0.16)

@@ -20,6 +20,9 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 # ngspice's note at each point where Newton's method fails and gmin stepping takes over
 GMIN_FALLBACK = "Starting dynamic gmin stepping"
 
+# Cell 42 holds rank 1, so at code 255 its IOUTB switch is off with its gate at the driver's high level.
+OFF_GATE, OFF_SOURCE = "v(xdut.xsw42.gb)", "v(xdut.cs42)"
+
 # Output characteristic: every cell on IOUT while a sink draws 0 to 225 uA of their current away
 SINK_STOP = 225e-6
 SINK_STEP = 25e-6
@@ -120,21 +123,21 @@ def deck(header, netlist, table, vddd, codes=True):
         "* sink on IOUT for the output characteristic, zero until then",
         "isink iout 0 0",
         "",
-        f".save v(iout) v(ioutb) {saved}",
+        f".save v(iout) v(ioutb) {OFF_GATE} {OFF_SOURCE} {saved}",
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
     ]
     if codes:
-        lines += ["dc vcode 0 255 1", "wrdata linearity.dat v(iout)"]
+        lines += ["dc vcode 0 255 1", f"wrdata linearity.dat v(iout) {OFF_GATE} {OFF_SOURCE}"]
     lines += [
         f"dc vselect -1 {CELLS - 1} 1",
         *loads,
         f"wrdata onehot.dat v(iout) v(ioutb) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         "alter vcode dc = 255",
         f"dc isink 0 {SINK_STOP:g} {SINK_STEP:g}",
-        loads[0],
-        f"wrdata output.dat v(iout) {model.LOAD_IOUT}",
+        *loads,
+        f"wrdata output.dat v(iout) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         ".endc",
         ".end",
     ]
@@ -161,7 +164,7 @@ def model_parameters(folder, title):
     """Extract the model's parameters from the one-hot sweep and the output characteristic, and write them."""
     tables = [waveform.read_table(folder / "onehot.dat", [model.SELECT, model.IOUT, model.IOUTB, model.LOAD_IOUT,
                                                           model.LOAD_IOUTB]),
-              waveform.read_table(folder / "output.dat", [model.SINK, model.IOUT, model.LOAD_IOUT])]
+              waveform.read_table(folder / "output.dat", [model.SINK, model.IOUT, model.LOAD_IOUT, model.LOAD_IOUTB])]
     parameters = model.extract(*tables)
     path = folder / "model_parameters.txt"
     model.write_parameters(path, parameters, title)
@@ -180,15 +183,20 @@ def main():
         sys.exit(f"linearity: {error}")
     cpu = simulate(folder, text, ["linearity.dat", "onehot.dat", "output.dat"])
 
-    data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)"])
+    data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)", OFF_GATE, OFF_SOURCE])
     levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]))
     result = measure.linearity(levels)
+    # At code 0 every cell's off switch leaks into IOUT, which is otherwise held at zero.
+    zero_lsb = levels[0] / result["lsb"]
+    off_gate_margin = data[OFF_GATE][-1] - data[OFF_SOURCE][-1]
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_code = {result['inl_code']}")
     print(f"dnl_code = {result['dnl_code']}")
     print(f"lsb_mv = {result['lsb'] * 1e3:.5f}")
     print(f"nonmonotonic_steps = {len(result['nonmonotonic'])}")
+    print(f"zero_lsb = {zero_lsb:.5f}")
+    print(f"off_gate_margin_v = {off_gate_margin:.4f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
     print(f"gmin_fallbacks = {(folder / 'ngspice.log').read_text().count(GMIN_FALLBACK)}")
 
@@ -204,6 +212,7 @@ def main():
     print(f"model_diff_lsb = {abs(model_result['inl_lsb'] - result['inl_lsb']):.4f}")
     print(f"model_inl_code = {model_result['inl_code']}")
     print(f"model_unit_conductance_ps = {parameters.unit_conductance * 1e12:.2f}")
+    print(f"model_leak_na = {parameters.leak_current[-1] * 1e9:.4f}")
 
 
 if __name__ == "__main__":

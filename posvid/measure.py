@@ -214,3 +214,26 @@ def excursion(times, values, start, stop, level):
     window = numpy.interp(window_times, times, values) - level
     worst, index = _worst(window)
     return worst, float(window_times[index])
+
+
+def supply_sensitivity(supplies, levels, own):
+    """Full scale's slope against its supply, in %/V of the full scale at the supply 'own'.
+
+    Returns the endpoint slope over the sweep, the steepest slope between adjacent points, and the larger
+    of the two. The sweep must rise strictly and hold a point at 'own'.
+    """
+    supplies, levels = _finite(supplies, "the supply sweep"), _finite(levels, "the full-scale levels")
+    if supplies.size != levels.size or supplies.size < 3:
+        raise MeasurementError("the supply sweep needs three points or more, one level each")
+    if numpy.any(numpy.diff(supplies) <= 0):
+        raise MeasurementError("the supply sweep must rise strictly")
+    at_own = numpy.flatnonzero(numpy.abs(supplies - own) < 1e-6)
+    if at_own.size != 1:
+        raise MeasurementError(f"the supply sweep has no point at {own:g} V")
+    fullscale = levels[at_own[0]]
+    if fullscale <= 0:
+        raise MeasurementError("the full scale at the own supply is not positive")
+    endpoint = abs(levels[-1] - levels[0]) / (supplies[-1] - supplies[0]) / fullscale * 100
+    local = float(numpy.max(numpy.abs(numpy.diff(levels) / numpy.diff(supplies)))) / fullscale * 100
+    return {"fullscale": float(fullscale), "endpoint": float(endpoint), "local": local,
+            "worst": max(float(endpoint), local)}

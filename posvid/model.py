@@ -6,6 +6,8 @@ import tempfile
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy
+
 from . import tool
 from .measure import MeasurementError, transfer
 
@@ -14,9 +16,11 @@ CELLS = 65
 CODES = 256
 LSB0 = 63
 UNITS = [4] * LSB0 + [1, 2]
+LEAK_POINTS = 10
 SOURCES = ("rtl/posvid_model.sv", "benches/model/posvid_parameter_file.sv", "benches/model/posvid_model_tb.sv",
            "rtl/posvid_logic.sv")
-SCALARS = ("unit_conductance", "load_iout", "load_ioutb", "leakage")
+SCALARS = ("unit_conductance", "load_iout", "load_ioutb")
+TABLES = {"cell": CELLS, "leak": LEAK_POINTS}
 NUMBER = r"([-+]?\d\.\d+e[-+]\d+)"
 OUTPUT = re.compile(rf"posvid_model (\d+) {NUMBER} {NUMBER}")
 
@@ -38,7 +42,8 @@ class Parameters:
     unit_conductance: float
     load_iout: float
     load_ioutb: float
-    leakage: float
+    leak_voltage: list
+    leak_current: list
 
 
 # Extraction
@@ -46,17 +51,19 @@ class Parameters:
 def extract(columns, characteristic):
     """Model parameters from the one-hot sweep and the output characteristic.
 
-    The one-hot sweep steps select from -1 (every cell on IOUTB) to 64, each cell alone on IOUT. A cell's
-    current is its one-hot load current less the all-off one, so the leakage of its own off switch stays
-    with the all-off leakage. Each load is the ratio of its voltage and current, and must be the same at
-    every point. The output characteristic has every cell on IOUT while a sink takes part of their current,
-    and the unit conductance is the slope of the cells' current against IOUT, fitted over its points, per
-    unit.
+    The output characteristic has every cell on IOUT while a sink takes part of their current. All 65 off
+    switches then leak into IOUTB, so its load current over 65 gives the leakage table against IOUT, and
+    the unit conductance is the slope of the cells' whole current (both loads and the sink) against IOUT,
+    per unit. The one-hot sweep steps select from -1 (every cell on IOUTB) to 64, each cell alone on IOUT.
+    A cell alone gives IOUT its current less its off switch's leakage plus that of the other 64, which
+    the table takes back out. Each load is the ratio of its voltage and current, and must be the same at
+    every point.
     """
     try:
         select = [float(value) for value in columns[SELECT]]
         rows = list(zip(select, columns[IOUT], columns[IOUTB], columns[LOAD_IOUT], columns[LOAD_IOUTB]))
-        sink = list(zip(characteristic[SINK], characteristic[IOUT], characteristic[LOAD_IOUT]))
+        sink = list(zip(characteristic[SINK], characteristic[IOUT], characteristic[LOAD_IOUT],
+                        characteristic[LOAD_IOUTB]))
     except KeyError as error:
         raise ModelError(f"a table of the model's runs lacks {error}") from error
     if select != [float(point) for point in range(-1, CELLS)]:
@@ -64,21 +71,36 @@ def extract(columns, characteristic):
     if any(not math.isfinite(value) for row in rows + sink for value in row):
         raise ModelError("a table of the model's runs holds a value that is not finite")
 
-    _, _, _, leakage, _ = rows[0]
+    voltages = [voltage for _, voltage, _, _ in sink]
+    if len(sink) != LEAK_POINTS or max(voltages) - min(voltages) < 0.1:
+        raise ModelError(f"the output characteristic needs {LEAK_POINTS} points over 0.1 V of IOUT or more")
+    leak_voltage, leak_current = _columns(sorted((voltage, leaked / CELLS) for _, voltage, _, leaked in sink))
+    if not _rising(leak_voltage):
+        raise ModelError("the output characteristic gives IOUT the same level at two points")
+    slope = _slope(voltages, [drawn + current + leaked for drawn, _, current, leaked in sink])
+
+    def leak(level):
+        return float(numpy.interp(level, leak_voltage, leak_current))
+
     cells = rows[1:]
-    cell_current = [current - leakage for _, _, _, current, _ in cells]
+    cell_current = [current + leak(iout) - (CELLS - 1) * leak(ioutb) for _, iout, ioutb, current, _ in cells]
     cell_voltage = [voltage for _, voltage, _, _, _ in cells]
     if min(cell_current) <= 0:
         raise ModelError(f"cell {cell_current.index(min(cell_current))} gives no current into IOUT alone")
 
     load_iout = _load([(voltage, current) for _, voltage, _, current, _ in cells], "IOUT")
     load_ioutb = _load([(voltage, current) for _, _, voltage, _, current in rows], "IOUTB")
+    return Parameters(cell_current, cell_voltage, -slope / sum(UNITS), load_iout, load_ioutb, leak_voltage,
+                      leak_current)
 
-    voltages = [voltage for _, voltage, _ in sink]
-    if len(sink) < 3 or max(voltages) - min(voltages) < 0.1:
-        raise ModelError("the output characteristic needs three points or more over 0.1 V of IOUT or more")
-    slope = _slope(voltages, [current + drawn for drawn, _, current in sink])
-    return Parameters(cell_current, cell_voltage, -slope / sum(UNITS), load_iout, load_ioutb, leakage)
+
+def _columns(pairs):
+    first, second = zip(*pairs)
+    return list(first), list(second)
+
+
+def _rising(values):
+    return all(low < high for low, high in zip(values, values[1:]))
 
 
 def _slope(x, y):
@@ -102,6 +124,8 @@ def _load(points, name):
 def write_parameters(path, parameters, title):
     lines = [f"# Posvid model parameters, {title}; written by posvid/model.py"]
     lines += [f"{name} {getattr(parameters, name):.10e}" for name in SCALARS]
+    lines += [f"leak {k} {voltage:.10e} {current:.10e}"
+              for k, (voltage, current) in enumerate(zip(parameters.leak_voltage, parameters.leak_current))]
     lines += [f"cell {q} {current:.10e} {voltage:.10e}"
               for q, (current, voltage) in enumerate(zip(parameters.cell_current, parameters.cell_voltage))]
     lines.append("end")
@@ -113,7 +137,8 @@ def read_parameters(path):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} was not written")
-    scalars, cells, ended = {}, {}, False
+    scalars, ended = {}, False
+    rows = {key: {} for key in TABLES}
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
         if not words or words[0].startswith("#"):
@@ -123,13 +148,14 @@ def read_parameters(path):
             raise ModelError(f"{where} comes after the end line")
         if words == ["end"]:
             ended = True
-        elif words[0] == "cell":
+        elif words[0] in TABLES:
+            key = words[0]
             if len(words) != 4:
-                raise ModelError(f"{where}: a cell line takes an index, a current and a voltage")
+                raise ModelError(f"{where}: a {key} line takes an index and two values")
             index = _number(words[1], where, whole=True)
-            if not 0 <= index < CELLS or index in cells:
-                raise ModelError(f"{where}: cell {index} is out of range or given twice")
-            cells[index] = (_number(words[2], where), _number(words[3], where))
+            if not 0 <= index < TABLES[key] or index in rows[key]:
+                raise ModelError(f"{where}: {key} {index} is out of range or given twice")
+            rows[key][index] = (_number(words[2], where), _number(words[3], where))
         elif words[0] in SCALARS:
             if len(words) != 2 or words[0] in scalars:
                 raise ModelError(f"{where}: {words[0]} takes one value, once")
@@ -140,11 +166,16 @@ def read_parameters(path):
         raise ModelError(f"{path} has no end line")
     if missing := [name for name in SCALARS if name not in scalars]:
         raise ModelError(f"{path} lacks {', '.join(missing)}")
-    if missing := [q for q in range(CELLS) if q not in cells]:
-        raise ModelError(f"{path} lacks {len(missing)} cells, the first {missing[0]}")
+    for key, size in TABLES.items():
+        if missing := [index for index in range(size) if index not in rows[key]]:
+            raise ModelError(f"{path} lacks {len(missing)} of its {key} lines, the first {key} {missing[0]}")
+    cell_current, cell_voltage = _columns(rows["cell"][q] for q in range(CELLS))
+    leak_voltage, leak_current = _columns(rows["leak"][k] for k in range(LEAK_POINTS))
+    if not _rising(leak_voltage):
+        raise ModelError(f"{path} gives the leak voltages out of order")
     if scalars["load_iout"] <= 0 or scalars["load_ioutb"] <= 0:
         raise ModelError(f"{path} gives a load of zero or below")
-    return Parameters([cells[q][0] for q in range(CELLS)], [cells[q][1] for q in range(CELLS)], **scalars)
+    return Parameters(cell_current, cell_voltage, leak_voltage=leak_voltage, leak_current=leak_current, **scalars)
 
 
 def _number(word, where, whole=False):

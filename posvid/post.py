@@ -115,8 +115,19 @@ def walk():
     print(f"zero_v = {levels[0]:.6f}")
 
 
+def supply():
+    """Full scale's sensitivity to VDDA over the sweep, against its level at the corner's own VDDA."""
+    data = waveform.read_table(Path(os.environ["SIGNOFF_DIR"]) / "supply.dat", ["v-sweep", "v(iout)"])
+    result = measure.supply_sensitivity(data["v-sweep"], data["v(iout)"], float(os.environ["SIGNOFF_VDD"]))
+    print(f"sensitivity_pct_per_v = {result['worst']:.4f}")
+    print(f"endpoint_pct_per_v = {result['endpoint']:.4f}")
+    print(f"steepest_step_pct_per_v = {result['local']:.4f}")
+    print(f"fullscale_v = {result['fullscale']:.5f}")
+    print(f"fullscale_span_mv = {(max(data['v(iout)']) - min(data['v(iout)'])) * 1e3:.3f}")
+
+
 def main():
-    benches = {"step": step, "wake": wake, "walk": walk}
+    benches = {"step": step, "wake": wake, "walk": walk, "supply": supply}
     if len(sys.argv) != 2 or sys.argv[1] not in benches:
         sys.exit(f"usage: python3 -m posvid.post {'|'.join(benches)}")
     try:

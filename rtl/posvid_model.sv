@@ -3,8 +3,9 @@
 // output is its load resistance times the current of the cells steered to it,
 // where a cell gives its one-hot current less its output conductance times the
 // rise of the output above the one-hot level, scaled by an optional graded and
-// symmetrical array error. With a time step and an output capacitance, IOUT
-// follows its settled value through the output pole.
+// symmetrical array error, and loses its off switch's leakage to the other
+// output. With a time step and an output capacitance, IOUT follows its settled
+// value through the output pole.
 
 `timescale 1ns / 1ps
 
@@ -24,7 +25,10 @@ module posvid_model #(
   input  real         unit_conductance,
   input  real         load_iout,
   input  real         load_ioutb,
-  input  real         leakage,
+
+  // leakage of one off switch against the level of its cell's output, V ascending
+  input  real         leak_voltage [10],
+  input  real         leak_current [10],
 
   // array position that each of the logic's cell outputs drives
   input  int          position [65],
@@ -37,6 +41,7 @@ module posvid_model #(
 
   localparam int CELLS = 65;
   localparam int LSB0 = 63;
+  localparam int LEAK_POINTS = 10;
 
   logic [64:0] cells;
 
@@ -63,19 +68,37 @@ module posvid_model #(
          + symmetrical * (row * row + column * column - 10.5);
   endfunction
 
+  // Linear between the table's points, held at its end values outside them
+  function automatic real leak(real level);
+    if (level <= leak_voltage[0])
+      return leak_current[0];
+    for (int k = 1; k < LEAK_POINTS; k++)
+      if (level < leak_voltage[k])
+        return leak_current[k - 1] + (leak_current[k] - leak_current[k - 1])
+               * (level - leak_voltage[k - 1]) / (leak_voltage[k] - leak_voltage[k - 1]);
+    return leak_current[LEAK_POINTS - 1];
+  endfunction
+
   // Settled outputs
   // A cell on output V gives current + conductance * (voltage - V), so each
   // output solves V = R * (source - G * V), with source and G summed over the
   // cells steered to it.
+  function automatic real settle(real load, real source, real conductance);
+    return load * source / (1.0 + load * conductance);
+  endfunction
+
   real source_iout, source_ioutb;
   real conductance_iout, conductance_ioutb;
   real settled_iout, settled_ioutb;
+  real leak_iout, leak_ioutb;
+  int  cells_iout;
 
   always @* begin
-    source_iout = leakage;
-    source_ioutb = leakage;
+    source_iout = 0.0;
+    source_ioutb = 0.0;
     conductance_iout = 0.0;
     conductance_ioutb = 0.0;
+    cells_iout = 0;
     for (int p = 0; p < CELLS; p++) begin
       int q;
       real current, conductance;
@@ -85,13 +108,25 @@ module posvid_model #(
       if (cells[p]) begin
         source_iout += current + conductance * cell_voltage[q];
         conductance_iout += conductance;
+        cells_iout++;
       end else begin
         source_ioutb += current + conductance * cell_voltage[q];
         conductance_ioutb += conductance;
       end
     end
-    settled_iout = load_iout * source_iout / (1.0 + load_iout * conductance_iout);
-    settled_ioutb = load_ioutb * source_ioutb / (1.0 + load_ioutb * conductance_ioutb);
+
+    // Off-switch leakage
+    // Each off switch moves l(V) of its cell's current to the other output,
+    // V being the level of its cell's own output. We take V from the outputs
+    // settled without the leakage and settle once more, because at a few nA a
+    // switch a second pass would move no level by a visible fraction of an LSB.
+    leak_iout = cells_iout * leak(settle(load_iout, source_iout, conductance_iout));
+    leak_ioutb = (CELLS - cells_iout) * leak(settle(load_ioutb, source_ioutb, conductance_ioutb));
+    source_iout += leak_ioutb - leak_iout;
+    source_ioutb += leak_iout - leak_ioutb;
+
+    settled_iout = settle(load_iout, source_iout, conductance_iout);
+    settled_ioutb = settle(load_ioutb, source_ioutb, conductance_ioutb);
   end
 
   // Output pole

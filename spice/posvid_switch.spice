@@ -9,12 +9,16 @@ xinvn DB D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1
 * buffer A, IOUT switch gate
 * The followers are kept short on purpose. A long follower couples DB into its gate node through
 * its Cgs and lifted the crossing to 0.2 V at slow_cold.
-xupa VDDA DB GA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak follower, a sixteenth of the pull-down
+* The off switch's source follows the output that its cell steers to, up to 0.74 V at ss, 1.62 V,
+* 125 C. An lvt follower with a quarter of the former hold current puts the off gate 0.35 V above
+* it there, so a switch leaks about 0.1 nA in place of 4.7 nA, and the gate still settles within
+* some 20 ns of an edge.
+xupa VDDA DB GA VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak lvt follower, a sixteenth of the pull-down, raises the off gate by its lower threshold
 xdna GA D VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-down, so the gates cross near 0 V
-xhda GA VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold sink, a tenth of the bias block's hold diode (0.1 uA), stops the off gate near VDDA - Vth
+xhda GA VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ hold sink, one of the bias block's 40 hold diodes (25 nA), stops the off gate near VDDA - Vth
 
 * buffer B, IOUTB switch gate
-xupb VDDA D GB VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the A follower
+xupb VDDA D GB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the A follower
 xdnb GB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the A pull-down
 xhdb GB VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the A hold sink
 

@@ -309,3 +309,55 @@ def test_excursion_window_outside_run_or_empty_input_fails():
     values[100] = float("inf")
     with pytest.raises(measure.MeasurementError):
         measure.excursion(times, values, 0, 1e-6, 0.0)
+
+
+# Supply sensitivity
+
+SUPPLIES = numpy.round(numpy.arange(1.62, 1.981, 0.06), 6)
+
+
+def test_flat_full_scale_gives_zero():
+    result = measure.supply_sensitivity(SUPPLIES, numpy.full(7, 0.6), 1.8)
+    assert result["worst"] == pytest.approx(0, abs=1e-12)
+    assert result["fullscale"] == pytest.approx(0.6)
+
+
+def test_linear_full_scale_gives_its_slope():
+    # 6 mV/V on 0.6 V at 1.8 V is 1 %/V, whichever way it slopes.
+    for sign in (1, -1):
+        levels = 0.6 + sign * 6e-3 * (SUPPLIES - 1.8)
+        result = measure.supply_sensitivity(SUPPLIES, levels, 1.8)
+        assert result["endpoint"] == pytest.approx(1.0, rel=1e-9)
+        assert result["local"] == pytest.approx(1.0, rel=1e-9)
+
+
+def test_full_scale_is_taken_at_the_own_supply():
+    levels = 0.6 + 6e-3 * (SUPPLIES - 1.8)
+    low = measure.supply_sensitivity(SUPPLIES, levels, 1.62)
+    assert low["fullscale"] == pytest.approx(0.6 - 6e-3 * 0.18)
+    assert low["endpoint"] == pytest.approx(0.6 / low["fullscale"], rel=1e-9)
+
+
+@pytest.mark.parametrize("step", [1, 5])
+def test_steepest_step_outweighs_the_endpoint(step):
+    # One 60 mV step moves 1.2 mV and the rest stay flat: the endpoint slope is a sixth of the step's.
+    levels = numpy.full(7, 0.6)
+    levels[step + 1:] += 1.2e-3
+    result = measure.supply_sensitivity(SUPPLIES, levels, 1.62 if step == 5 else 1.98)
+    fullscale = result["fullscale"]
+    assert result["local"] == pytest.approx(1.2e-3 / 0.06 / fullscale * 100, rel=1e-9)
+    assert result["endpoint"] == pytest.approx(result["local"] / 6, rel=1e-9)
+    assert result["worst"] == result["local"]
+
+
+@pytest.mark.parametrize("supplies, levels, own", [
+    (SUPPLIES[:2], [0.6, 0.6], 1.62),
+    (SUPPLIES[::-1], numpy.full(7, 0.6), 1.8),
+    (SUPPLIES, numpy.full(7, 0.6), 1.81),
+    (SUPPLIES, [0.6] * 6, 1.8),
+    (SUPPLIES, [0.6, 0.6, math.nan, 0.6, 0.6, 0.6, 0.6], 1.8),
+    (SUPPLIES, numpy.zeros(7), 1.8),
+])
+def test_flawed_supply_sweep_fails(supplies, levels, own):
+    with pytest.raises(measure.MeasurementError):
+        measure.supply_sensitivity(supplies, levels, own)

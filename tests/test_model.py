@@ -21,9 +21,11 @@ def table():
     return cell_table()
 
 
-def ideal(unit_conductance=0.0):
+def ideal(unit_conductance=0.0, leak=lambda level: 0.0):
+    """Exact cells on equal loads, with a leakage table sampled from a function of the level every 0.1 V."""
+    voltages = [0.1 * k for k in range(model.LEAK_POINTS)]
     return model.Parameters([units * UNIT for units in model.UNITS], [0.0] * model.CELLS, unit_conductance,
-                            LOAD, LOAD, 0.0)
+                            LOAD, LOAD, voltages, [leak(level) for level in voltages])
 
 
 def levels(folder, parameters, **options):
@@ -53,6 +55,34 @@ def test_output_conductance_bows_the_curve_upwards(tmp_path):
     result = measure.linearity(iout)
     assert result["inl_signed"] == pytest.approx(measure.linearity(expected)["inl_signed"], rel=1e-6)
     assert 0.6 < result["inl_signed"] < 0.65
+
+
+def test_constant_leakage_moves_65_switches_worth_at_code_0(tmp_path):
+    leakage = 2e-9
+    iout, ioutb = levels(tmp_path, ideal(leak=lambda level: leakage))
+    assert iout[0] == pytest.approx(65 * leakage * LOAD, rel=1e-12)
+    assert iout + ioutb == pytest.approx(numpy.full(256, 255 * UNIT * LOAD), rel=1e-12)
+
+
+def test_rising_leakage_bends_the_curve_into_an_s(tmp_path, table):
+    # With g = 0 the outputs sit at R k I and R (255 - k) I. IOUT gains the leakage of the cells on IOUTB
+    # and loses that of its own, and the two cancel at mid-scale. A leakage linear in the level leaves
+    # the curve nearly straight, but a convex one (zero up to 0.3 V here) pulls the lower half below the
+    # endpoint line and lifts the upper half above it, an S rather than a bow.
+    def convex(level):
+        return 20e-9 * max(0.0, level - 0.3)
+
+    def moved(code):
+        count = sum(table[code])
+        return (model.CELLS - count) * convex(LOAD * (255 - code) * UNIT) - count * convex(LOAD * code * UNIT)
+
+    iout, _ = levels(tmp_path, ideal(leak=convex))
+    result = measure.linearity(iout)
+    for code in (64, 192):
+        expected = 255 * (code * UNIT + moved(code) - moved(0)) / (255 * UNIT + moved(255) - moved(0)) - code
+        assert result["inl"][code] == pytest.approx(expected, rel=1e-6)
+    assert result["inl"][64] < -0.04
+    assert result["inl"][192] > 0.04
 
 
 def conventional_wiring(table):
@@ -93,66 +123,94 @@ def test_graded_term_is_cancelled_by_our_sequence(tmp_path, table):
 def test_model_follows_its_equation(tmp_path, table):
     # A sample's parameters from the linearity bench, against the equation written out here.
     parameters = model.read_parameters(GOOD)
-    iout, _ = model.run(GOOD, tmp_path)
-    cells = numpy.array(table, dtype=float)
+    iout, ioutb = model.run(GOOD, tmp_path)
+    on = numpy.array(table, dtype=float)
     conductance = numpy.array(model.UNITS) * parameters.unit_conductance
-    source = parameters.leakage + cells @ (numpy.array(parameters.cell_current)
-                                           + conductance * numpy.array(parameters.cell_voltage))
-    expected = parameters.load_iout * source / (1 + parameters.load_iout * (cells @ conductance))
-    assert iout == pytest.approx(expected, rel=1e-10)
+    given = numpy.array(parameters.cell_current) + conductance * numpy.array(parameters.cell_voltage)
+    outputs = [(on, parameters.load_iout), (1 - on, parameters.load_ioutb)]
+
+    def settle(leaked):
+        return [load * (cells @ given + leaked * sign) / (1 + load * (cells @ conductance))
+                for (cells, load), sign in zip(outputs, (1, -1))]
+
+    def leak(level):
+        return numpy.interp(level, parameters.leak_voltage, parameters.leak_current)
+
+    level_iout, level_ioutb = settle(0.0)
+    count = on.sum(axis=1)
+    expected = settle((model.CELLS - count) * leak(level_ioutb) - count * leak(level_iout))
+    assert iout == pytest.approx(expected[0], rel=1e-10)
+    assert ioutb == pytest.approx(expected[1], rel=1e-10)
 
 
 # Parameters from the one-hot sweep and the output characteristic
 
-def onehot(currents, leakage=1e-10, load_iout=2340.0, load_ioutb=2345.0):
-    """A one-hot table: row -1 with every cell on IOUTB, then each cell alone on IOUT."""
-    currents = numpy.array(currents)
-    all_off_ioutb = numpy.sum(currents) + leakage
-    ioutb_current = numpy.concatenate([[all_off_ioutb], all_off_ioutb - currents])
-    iout_current = numpy.concatenate([[leakage], leakage + currents])
-    return {
-        model.SELECT: list(range(-1, model.CELLS)),
-        model.IOUT: list(load_iout * iout_current),
-        model.IOUTB: list(load_ioutb * ioutb_current),
-        model.LOAD_IOUT: list(iout_current),
-        model.LOAD_IOUTB: list(ioutb_current),
-    }
+# Leakage of one off switch at each point of the output characteristic, largest at the highest IOUT
+LEAKS = [3e-9 * 0.7 ** point + 1e-11 * point for point in range(model.LEAK_POINTS)]
 
 
 def characteristic(conductance, total=255e-6, load=2340.0):
-    """Every cell on IOUT, giving total - 255 conductance V, while a sink draws 0 to 225 uA."""
+    """Every cell on IOUT, giving total - 255 conductance V less 65 off switches' leakage into IOUTB, while a
+    sink draws 0 to 225 uA."""
     sink = numpy.arange(0, 250e-6, 25e-6)
-    voltage = load * (total - sink) / (1 + load * 255 * conductance)
-    return {model.SINK: list(sink), model.IOUT: list(voltage), model.LOAD_IOUT: list(voltage / load)}
+    leaked = model.CELLS * numpy.array(LEAKS)
+    voltage = load * (total - sink - leaked) / (1 + load * 255 * conductance)
+    return {model.SINK: list(sink), model.IOUT: list(voltage), model.LOAD_IOUT: list(voltage / load),
+            model.LOAD_IOUTB: list(leaked)}
+
+
+def onehot(currents, output, load_iout=2340.0, load_ioutb=2345.0):
+    """A one-hot table: row -1 with every cell on IOUTB, then each cell alone on IOUT, with the leakage of the
+    output characteristic's table, settled until the levels and the leakage agree."""
+    voltages = output[model.IOUT][::-1]
+    currents = numpy.array(currents)
+    on = numpy.vstack([numpy.zeros(model.CELLS), numpy.eye(model.CELLS)])
+    iout_current, ioutb_current = on @ currents, (1 - on) @ currents
+    count = on.sum(axis=1)
+    leaked = numpy.zeros(len(on))
+    for _ in range(5):
+        iout, ioutb = load_iout * (iout_current + leaked), load_ioutb * (ioutb_current - leaked)
+        leaked = ((model.CELLS - count) * numpy.interp(ioutb, voltages, LEAKS[::-1])
+                  - count * numpy.interp(iout, voltages, LEAKS[::-1]))
+    return {
+        model.SELECT: list(range(-1, model.CELLS)),
+        model.IOUT: list(iout),
+        model.IOUTB: list(ioutb),
+        model.LOAD_IOUT: list(iout / load_iout),
+        model.LOAD_IOUTB: list(ioutb / load_ioutb),
+    }
 
 
 @pytest.mark.parametrize("conductance", [1e-10, -3e-11])
 def test_extraction_recovers_the_parameters(conductance):
     currents = [units * UNIT * (1 + 0.01 * ((q * 7) % 5 - 2)) for q, units in enumerate(model.UNITS)]
-    parameters = model.extract(onehot(currents), characteristic(conductance))
+    output = characteristic(conductance)
+    columns = onehot(currents, output)
+    parameters = model.extract(columns, output)
     assert parameters.cell_current == pytest.approx(currents, rel=1e-9)
     assert parameters.unit_conductance == pytest.approx(conductance, rel=1e-6)
     assert parameters.load_iout == pytest.approx(2340.0, rel=1e-12)
     assert parameters.load_ioutb == pytest.approx(2345.0, rel=1e-12)
-    assert parameters.leakage == pytest.approx(1e-10, rel=1e-12)
-    assert parameters.cell_voltage[5] == pytest.approx(2340.0 * (1e-10 + currents[5]), rel=1e-12)
+    assert parameters.leak_voltage == pytest.approx(output[model.IOUT][::-1], rel=1e-12)
+    assert parameters.leak_current == pytest.approx(LEAKS[::-1], rel=1e-12)
+    assert parameters.cell_voltage[5] == columns[model.IOUT][6]
 
 
 def flawed_tables(flaw):
-    columns = onehot([units * UNIT for units in model.UNITS])
     output = characteristic(1e-10)
+    columns = onehot([0.0 if q == 19 and flaw == "dead cell" else units * UNIT for q, units in enumerate(model.UNITS)],
+                     output)
     if flaw == "missing row":
         for values in columns.values():
             del values[10]
     elif flaw == "nan":
         columns[model.IOUT][3] = float("nan")
-    elif flaw == "dead cell":
-        columns[model.LOAD_IOUT][20] = columns[model.LOAD_IOUT][0]
-        columns[model.IOUT][20] = columns[model.IOUT][0]
     elif flaw == "nonlinear load":
         columns[model.IOUT][40] *= 1.01
     elif flaw == "missing column":
         del columns[model.LOAD_IOUTB]
+    elif flaw == "no leakage column":
+        del output[model.LOAD_IOUTB]
     elif flaw == "short characteristic":
         output = {name: values[:2] for name, values in output.items()}
     elif flaw == "inf in characteristic":
@@ -166,7 +224,8 @@ def flawed_tables(flaw):
     ("dead cell", "cell 19 gives no current"),
     ("nonlinear load", "not linear"),
     ("missing column", "lacks"),
-    ("short characteristic", "three points"),
+    ("no leakage column", "lacks"),
+    ("short characteristic", "10 points"),
     ("inf in characteristic", "not finite"),
 ])
 def test_flawed_tables_fail(flaw, message):
@@ -185,18 +244,24 @@ def test_parameter_file_round_trip(tmp_path):
 
 def edited(tmp_path, flaw):
     lines = GOOD.read_text().splitlines()
+    problem, _, key = flaw.partition(" ")
+    start = {"cell": "cell 17 ", "leak": "leak 4 "}.get(key)
     if flaw == "no end":
         lines.remove("end")
-    elif flaw == "missing cell":
-        lines = [line for line in lines if not line.startswith("cell 17 ")]
-    elif flaw == "repeated cell":
-        lines.insert(-1, next(line for line in lines if line.startswith("cell 17 ")))
-    elif flaw == "garbled number":
-        lines = [line.replace("cell 17 ", "cell 17 x") for line in lines]
+    elif problem == "missing" and start:
+        lines = [line for line in lines if not line.startswith(start)]
+    elif problem == "repeated":
+        lines.insert(-1, next(line for line in lines if line.startswith(start)))
+    elif problem == "garbled":
+        lines = [line.replace(start, start + "x") for line in lines]
     elif flaw == "trailing garbage":
         lines = [line + "x" if line.startswith("cell 17 ") else line for line in lines]
     elif flaw == "nan":
-        lines = ["leakage nan" if line.startswith("leakage") else line for line in lines]
+        lines = [line.rsplit(" ", 1)[0] + " nan" if line.startswith("leak 2 ") else line for line in lines]
+    elif flaw == "leak out of order":
+        third, fourth = (lines.index(next(line for line in lines if line.startswith(f"leak {k} "))) for k in (3, 4))
+        lines[third], lines[fourth] = (lines[fourth].replace("leak 4 ", "leak 3 "),
+                                       lines[third].replace("leak 3 ", "leak 4 "))
     elif flaw == "unknown key":
         lines.insert(2, "load 1.0")
     elif flaw == "extra word":
@@ -212,8 +277,9 @@ def edited(tmp_path, flaw):
     return path
 
 
-FLAWS = ["no end", "missing cell", "repeated cell", "garbled number", "trailing garbage", "nan", "unknown key",
-         "extra word", "missing scalar", "zero load", "after end"]
+LEAK_FLAWS = ["missing leak", "repeated leak", "garbled leak", "leak out of order"]
+FLAWS = ["no end", "missing cell", "repeated cell", "garbled cell", "trailing garbage", "nan", "unknown key",
+         "extra word", "missing scalar", "zero load", "after end", *LEAK_FLAWS]
 
 
 @pytest.mark.parametrize("flaw", FLAWS)
@@ -228,8 +294,8 @@ def test_missing_parameter_file_fails(tmp_path):
 
 
 # The bench's own reader must stop too, for a file that reaches it without posvid/model.py.
-@pytest.mark.parametrize("flaw", ["no end", "missing cell", "repeated cell", "garbled number", "unknown key",
-                                  "extra word", "missing scalar", "zero load", "after end", "no file"])
+@pytest.mark.parametrize("flaw", ["no end", "missing cell", "repeated cell", "garbled cell", "unknown key",
+                                  "extra word", "missing scalar", "zero load", "after end", "no file", *LEAK_FLAWS])
 def test_model_bench_refuses_a_flawed_file(tmp_path, flaw):
     path = tmp_path / "none.txt" if flaw == "no file" else edited(tmp_path, flaw)
     sources = [str(model.ROOT / name) for name in model.SOURCES]

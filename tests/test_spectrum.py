@@ -111,7 +111,8 @@ def test_output_pole_of_the_model(tmp_path):
     # low sample at L = a V / (1 + a), a = exp(-100 ns / tau), and each sample is taken 95 ns after
     # its edge.
     parameters = model.Parameters([units * 1e-6 for units in model.UNITS], [0.0] * model.CELLS, 0.0,
-                                  2350.0, 2350.0, 0.0)
+                                  2350.0, 2350.0, [0.1 * k for k in range(model.LEAK_POINTS)],
+                                  [0.0] * model.LEAK_POINTS)
     path = tmp_path / "parameters.txt"
     model.write_parameters(path, parameters, "test")
     capacitance = 20e-12

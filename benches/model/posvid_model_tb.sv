@@ -14,7 +14,9 @@ module posvid_model_tb;
 
   real cell_current [CELLS];
   real cell_voltage [CELLS];
-  real unit_conductance, load_iout, load_ioutb, leakage;
+  real unit_conductance, load_iout, load_ioutb;
+  real leak_voltage [10];
+  real leak_current [10];
   bit  loaded;
   int  position [CELLS];
   real graded_row = 0.0, graded_column = 0.0, symmetrical = 0.0;
@@ -25,7 +27,8 @@ module posvid_model_tb;
     .unit_conductance (unit_conductance),
     .load_iout        (load_iout),
     .load_ioutb       (load_ioutb),
-    .leakage          (leakage),
+    .leak_voltage     (leak_voltage),
+    .leak_current     (leak_current),
     .loaded           (loaded)
   );
 
@@ -41,7 +44,8 @@ module posvid_model_tb;
     .unit_conductance (unit_conductance),
     .load_iout        (load_iout),
     .load_ioutb       (load_ioutb),
-    .leakage          (leakage),
+    .leak_voltage     (leak_voltage),
+    .leak_current     (leak_current),
     .position         (position),
     .graded_row       (graded_row),
     .graded_column    (graded_column),

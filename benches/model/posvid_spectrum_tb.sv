@@ -15,7 +15,9 @@ module posvid_spectrum_tb;
 
   real cell_current [CELLS];
   real cell_voltage [CELLS];
-  real unit_conductance, load_iout, load_ioutb, leakage;
+  real unit_conductance, load_iout, load_ioutb;
+  real leak_voltage [10];
+  real leak_current [10];
   bit  loaded;
   int  position [CELLS];
   real capacitance;
@@ -32,7 +34,8 @@ module posvid_spectrum_tb;
     .unit_conductance (unit_conductance),
     .load_iout        (load_iout),
     .load_ioutb       (load_ioutb),
-    .leakage          (leakage),
+    .leak_voltage     (leak_voltage),
+    .leak_current     (leak_current),
     .loaded           (loaded)
   );
 
@@ -48,7 +51,8 @@ module posvid_spectrum_tb;
     .unit_conductance   (unit_conductance),
     .load_iout          (load_iout),
     .load_ioutb         (load_ioutb),
-    .leakage            (leakage),
+    .leak_voltage       (leak_voltage),
+    .leak_current       (leak_current),
     .position           (position),
     .output_capacitance (capacitance)
   );

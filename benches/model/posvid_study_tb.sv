@@ -22,6 +22,8 @@ module posvid_study_tb;
 
   real cell_current [CELLS];
   real cell_voltage [CELLS];
+  real leak_voltage [10];
+  real leak_current [10];
   int  position [CELLS];
   real graded_row = 0.0, graded_column = 0.0, symmetrical = 0.0;
 
@@ -37,7 +39,8 @@ module posvid_study_tb;
     .unit_conductance (0.0),
     .load_iout        (LOAD),
     .load_ioutb       (LOAD),
-    .leakage          (0.0),
+    .leak_voltage     (leak_voltage),
+    .leak_current     (leak_current),
     .position         (position),
     .graded_row       (graded_row),
     .graded_column    (graded_column),
@@ -105,6 +108,10 @@ module posvid_study_tb;
 
     for (int q = 0; q < CELLS; q++)
       cell_voltage[q] = 0.0;
+    for (int k = 0; k < 10; k++) begin
+      leak_voltage[k] = 0.0;
+      leak_current[k] = 0.0;
+    end
 
     // wake, PD falling in mid-cycle
     repeat (3) tick();

@@ -67,8 +67,12 @@ posvid_model is the macro as a real-number SystemVerilog model. Its digital half
 itself, so the switching sequence exists once, in the RTL. Each cell q gives its one-hot current
 I_q, less its output conductance g_q times the rise of its output above the one-hot level V_q, and
 each output then settles at V = R (L + sum of I_q + g_q V_q) / (1 + R sum of g_q) over the cells
-steered to it, with R the load and L the array's leakage into it. A graded and a symmetrical array
-error can be added (both off by default), and an output pole for the spectrum.
+steered to it, with R the load. The off switch of every cell leaks l(V) of the cell's current to the
+other output, where V is the level of the cell's own output. l is a table of ten points measured
+against IOUT, linear between them and held beyond its ends. L is therefore the leakage that an output
+gains from the cells on the other side less what its own cells lose, with l taken at the levels
+settled without leakage. A graded and a symmetrical array error can be added (both off by default),
+and an output pole for the spectrum.
 
 The linearity bench measures these parameters in the same ngspice session as its 256-code sweep
 (each cell alone, every cell off, and the output characteristic under a stepped load current), runs
@@ -97,7 +101,7 @@ extracted blocks.
 | Block | Size (um) | What the drawing keeps |
 |---|---|---|
 | posvid_array | 129.2 x 142.8 | 256 units on a 16x16 grid at 6.25 um by 8.12 um, one orientation, a tap in every unit, a ring of 68 dummies; quad p = 8r + c at grid rows 2r, 2r + 1 and columns 2c, 2c + 1; 65 lvt cascodes in a strip on the left with the CS and CL pins on its outer edge |
-| posvid_bias | 85.1 x 99.1 | 80 master units and the hold unit drawn as the array's units, in a 9x9 grid inside a dummy ring; 20 master cascodes in a strip; the diode, x8 sink and VBC branch as 40 interdigitated fingers of 5/2 on a common centroid, with a dummy at each end of both rows |
+| posvid_bias | 85.1 x 122.0 | 80 master units and the hold unit drawn as the array's units, in a 9x9 grid inside a dummy ring; 20 master cascodes in a strip; the diode, x8 sink and VBC branch as 40 interdigitated fingers of 5/2 on a common centroid, with a dummy at each end of both rows; below them the nine mirror cascodes as two rows of 10/2 fingers with the input cascode in the middle of each; 40 hold diodes in four rows |
 | posvid_switch | 8.4 x 10.0 | the lvt switch pair in its own n-well on CS, each switch two fingers around a shared drain and the two mirrored; straps at fixed heights so that cells abut; GA and GB within 0.04 fF |
 | posvid_load | 13.1 x 14.9 | the two resistors side by side with a dummy poly strip at each side; the READY inverter and the shunt beside them |
 
@@ -109,8 +113,8 @@ LVS can't see where a quad sits, so tests/test_placement.py reads the array's GD
 unit's position and the cascode that its drain reaches against the schematic.
 
 The floorplan (doc/floorplan.rst) puts the switch cells in five columns of 13 beside the cascode
-strip, and the logic, the load and the bias in a band below. The blocks take 43,347 um² and the
-macro's bounding box 210.2 um by 252.8 um, 0.053 mm².
+strip, and the logic, the load and the bias in a band below. The blocks take 45,291 um² and the
+macro's bounding box 210.2 um by 270.8 um, 0.057 mm².
 
 ## Results
 

@@ -148,11 +148,11 @@ at fast_hot (0.002 LSB).
 |---|---|---|
 | VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.66 mW (0.368 mA at 1.8 V) | extracted core |
 | posvid_array (units, cascode strip, dummy ring) | 18450 um², 129.2 um by 142.8 um | layout |
-| posvid_bias | 8437 um², 85.1 um by 99.1 um | layout |
+| posvid_bias | 10381 um², 85.1 um by 122.0 um | layout |
 | posvid_switch, 65 cells | 5460 um², 8.4 um by 10.0 um each | layout |
 | posvid_load | 196 um², 13.1 um by 14.9 um | layout |
 | Routed logic | 10804 um² die, 3989 um² of cells (419 cells with taps) | routed logic |
-| Macro, blocks and routing channels | 53139 um² (0.053 mm²), 210.2 um by 252.8 um | floorplan |
+| Macro, blocks and routing channels | 56922 um² (0.057 mm²), 210.2 um by 270.8 um | floorplan |
 
 The floorplan (doc/floorplan.rst) is not drawn, so the macro's size and its routes are estimates
 around drawn and signed-off blocks.
