@@ -1,18 +1,15 @@
 * posvid_bias start-up from zero with PD low
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.temp 27
-.param vdd=1.8
-.include ../../spice/posvid_bias.spice
+* Run through signoff on the schematic (make bias-startup) at every corner.
 .include bias_array_load.spice
 
 * VDDA ramps from zero in 5 us, the reference's supply comes up late, from 8 to 9 us
 vdda vdda 0 pwl(0 0 5u {vdd})
 vload vdda_load 0 pwl(0 0 5u {vdd})
-vrefsup refsup 0 pwl(0 0 8u 0 9u 1.8)
+vrefsup refsup 0 pwl(0 0 8u 0 9u {vdd})
 
 * The reference current follows its supply, so it starts with the supply.
-bref refsup iref i = 10u * min(1, max(0, v(refsup) / 1.8))
+bref refsup iref i = 10u * min(1, max(0, v(refsup) / {vdd}))
 rref refsup iref 10meg
 
 vpd pd_source 0 0

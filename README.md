@@ -54,7 +54,15 @@ committed, and `make test` fails when they differ from what their generators wri
 
 VHOLD sets the high level of the driver buffers. Without a load, an NMOS follower keeps charging
 its gate in subthreshold for microseconds, and the off gate crept up to VDDA. Each buffer output
-therefore has a 0.1 uA sink on VHOLD, which the bias block turns off in power-down.
+therefore has a sink of about 25 nA on VHOLD, which the bias block turns off in power-down. The
+followers are lvt devices, so the off gate stands at least 0.35 V above its switch's source at the
+hot low-supply crossings, where each off switch leaks about 0.1 nA into the other output (design
+note on the off switch's leakage).
+
+The bias block's x8 NMOS mirror is cascoded so that the full scale does not follow VDDA. VBP, the
+sinks' output, sits one master VSG below VDDA and moved them by 10 %/V before. The sinks' cascodes
+are gain-boosted by a small OTA that holds the sinks at the diode's VDS, because VBP leaves a
+passive cascode only 0.11 V at slow_cold (design note on the bias's supply sensitivity).
 
 While READY is low, the cells' wake current charges every CS node within some 15 ns, and the off
 IOUT switches couple that step into IOUT. The load block therefore has an nfet shunt of W/L =
