@@ -9,7 +9,7 @@ GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages netlists generated unit sim crossings headroom bias-supply bias-loop bias-startup switch-leak signoff plots cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
 
 all: cosim netlists layout
 
@@ -71,10 +71,6 @@ headroom: all
 # the bias's array current against VDDA and its sink stack, at every corner
 bias-supply: all
 	signoff sim signoff/posvid.toml bias_supply --corner tt,slow_cold,fast_hot --schematic
-
-# the step response of the sink cascodes' gain-boost loop, at every corner
-bias-loop: all
-	signoff sim signoff/posvid.toml bias_loop --corner tt,slow_cold,fast_hot --schematic
 
 # the bias's start-up from zero, with the reference's supply late
 bias-startup: all

@@ -466,10 +466,12 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
      - The full scale moved 10.1 %/V with VDDA at tt (12.7 at slow_cold, 7.8 at fast_hot), because
        the x8 sink's drain is VBP, which follows VDDA.
      - Major for a rail reference
-     - A wide-swing cascoded mirror whose sink cascodes are gain-boosted by a five-transistor OTA
-       (design note on the bias's supply sensitivity).
-     - The supply_sensitivity row (benches/supply.spice) at every corner in CI; ``make
-       bias-supply``, ``make bias-loop`` and ``make bias-startup``.
+     - A wide-swing cascoded mirror with its own gate drive (design note on the bias's supply
+       sensitivity): 0.32, 0.59 and 0.22 %/V on the extracted core, not met at tt and slow_cold,
+       so the row stays in signoff/pending. A gain-boosted version met it but made every point of
+       the static sweep fall back to gmin stepping, and was taken out.
+     - The supply_sensitivity row (benches/supply.spice) at every corner in CI, listed as open;
+       ``make bias-supply`` and ``make bias-startup``.
    * - R41
      - The sink alone moves 10.1 %/V; the rest of the core gives 0.02 to 0.04 %/V.
      - Medium (misdirected the fix)
@@ -478,23 +480,22 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
    * - R42
      - A low-voltage cascode meets 0.3 %/V at fast_hot only when large; fast_hot binds.
      - Major
-     - Passive cascodes of every size tried left slow_cold binding (0.47 %/V at best at the
-       steepest step, at 80/3). Gain-boosted 40/2 cascodes give 0.069 to 0.085 %/V at the three
-       corners in the block bench, with the sinks at 6.5 Ut at fast_hot.
+     - With its own gate drive the cascode runs the sinks at 6.6 Ut at fast_hot, 0.18 %/V endpoint
+       there. slow_cold now binds (0.60 %/V at the steepest step); passive cascodes of every size
+       tried left it at 0.47 %/V or more.
      - ``make bias-supply`` at every corner; the supply_sensitivity row.
    * - R43
      - With the cascode's gates on the IREF node, the 80/4 size slowed that node to 1.25 us and the
        wake missed by 4.4 LSB.
      - Major
-     - No cascode gate hangs on the IREF node: the input cascode's gate is VCN, fed by 10 uA of its
-       own, and the sink cascodes' gates are the OTA's output. VBP settles within 65 uV 0.73 us
-       after PD falls at slow_cold (0.49 us before), before READY at about 1.15 us.
+     - The cascode gates sit on VCN, fed by 10 uA of its own. VBP settles within 65 uV by 0.49 us
+       at slow_cold, as before.
      - The wake and held_at_zero rows at every corner in CI.
    * - R44
      - A resistor that sets the sink's VDS moves the wrong way across corners.
      - Medium
-     - The diode's VDS comes from the VCN diode's near-PTAT step over the input cascode's VGS, and
-       the OTA holds the sinks at the same VDS: 0.168 V at slow_cold, 0.224 V at fast_hot.
+     - The sinks' VDS comes from the VCN diode's near-PTAT step over the cascodes' VGS: 0.165 V at
+       slow_cold, 0.226 V at fast_hot.
      - ``make bias-supply`` prints the sink stack's VDS and Vdsat at every corner.
    * - R45
      - The endpoint slope hides the worst local slope at low supply.

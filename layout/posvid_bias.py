@@ -5,8 +5,8 @@ import sys
 from collections import defaultdict
 from itertools import groupby
 
-from drawing import (CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, STRIP_TAP_X, TRACK_Y, VBC_X, VBP_ROW, VDDA_ROW, Drawing,
-                     origin, track_y)
+from drawing import (CUT, CUT_PITCH, DRAIN_X, GATE_CONTACT, PITCH_Y, STRIP_TAP_X, TRACK_Y, VBC_X, VBP_ROW, Drawing, origin,
+                     track_y)
 
 if len(sys.argv) != 2:
     sys.exit("usage: posvid_bias.py OUT.gds")
@@ -32,11 +32,11 @@ FINGER_L = 2.0
 INNER_SD = 0.43
 END_SD = 0.29
 DIFF_SPACE = 0.27
-# drain, gate and source of each kind of pair: S a sink, D the diode, V the VBC branch, C an output
+# drain and source of each kind of pair: S a sink, D the diode, V the VBC branch, C an output
 # cascode, I the input cascode
 PAIR_NETS = {
-    "S": ("sink_mid", "IREF", "VSS"), "D": ("diode_mid", "IREF", "VSS"), "V": ("VBC", "IREF", "VSS"),
-    "C": ("VBP", "VCG", "sink_mid"), "I": ("IREF", "VCN", "diode_mid"),
+    "S": ("sink_mid", "VSS"), "D": ("diode_mid", "VSS"), "V": ("VBC", "VSS"),
+    "C": ("VBP", "sink_mid"), "I": ("IREF", "diode_mid"),
 }
 TAP_LEFT = -21.2
 
@@ -57,14 +57,12 @@ CASCODE_ROWS = [
     (CASCODE_X, -31.1, -21.1, 1, "CCCCICCCC", {"VBP": -22.6, "IREF": -24.6, "sink_mid": -26.6, "diode_mid": -28.6}),
     (CASCODE_X, -42.35, -32.35, -1, "CCCCICCCC", {"diode_mid": -34.85, "sink_mid": -36.85, "IREF": -38.85, "VBP": -40.85}),
 ]
-# VCG runs along each row's gate bars, so the input pair's bar drops to a VCN line inside the row.
-VCN_LINE_Y = (-21.6, -41.85)
 
 # met3 risers between the rows and out to the rest of the block
 IREF_X = 21.4
 RISER_X = {
     "VBP": VBP_SPINE_X, "VBC": VBC_RISER_X, "IREF": IREF_X, "sink_mid": 18.6, "diode_mid": 24.2,
-    "VCN": -21.4, "VCG": 61.6,
+    "VCN": -21.4,
 }
 VSS_LINK_X = -22.3
 
@@ -72,19 +70,6 @@ VSS_LINK_X = -22.3
 VHOLD_X = -11.5
 PMOS_TAP_X = -16.5
 PD_Y = -9.5
-
-# gain-boost amplifier right of the mirror, the pair and its tail in the grid's n-well and the
-# loads on the cascodes' tap row
-AMP_X = 50.92
-AMP_Y = -17.025
-AMP_W = 4.0
-AMP_TAP_X = 61.4
-# The tail's source strip lies under the ring's last VDDA column, its gate pad on the upper mirror
-# row's VBC bus and its drain strip over the pair's right source.
-TAIL_X = 56.6
-TAIL_Y = -10.185
-LOAD_X = 48.3
-LOAD_Y = CASCODE_TAP_Y + 0.625
 
 drawing = Drawing("posvid_bias")
 box, square, label = drawing.box, drawing.square, drawing.label
@@ -246,25 +231,21 @@ def substrate_tap(right, y):
 
 def pair_row(x, y0, y1, outward, pairs, buses):
     """Fingers in pairs around their drain over diffusion y0..y1 from x, with a dummy at each end
-    and the gate bars above (outward 1) or below (-1), one for each run of pairs on the same gate
-    net. VSS strips go to the p-tap row on the other side, every other strip to its net's bus in
-    buses, and each bus runs to its riser. Returns the bars' centre line, each bar's net and ends,
-    and the right end of the diffusion."""
+    and the gate bar above (outward 1) or below (-1). VSS strips go to the p-tap row on the other
+    side, every other strip to its net's bus in buses, and each bus runs to its riser. Returns the
+    bar's centre, the gates' left edges and the right end of the diffusion."""
     # The diffusion breaks where the source net changes, and a dummy takes its row's outer source net.
-    islands = [list(group) for _, group in groupby(pairs, lambda kind: PAIR_NETS[kind][2])]
-    left, strips, gates, gate_nets = x, [], [], []
+    islands = [list(group) for _, group in groupby(pairs, lambda kind: PAIR_NETS[kind][1])]
+    left, strips, gates = x, [], []
     for index, island in enumerate(islands):
         first, last = index == 0, index == len(islands) - 1
         island_strips, island_gates = finger_row("n", x, y0, y1 - y0, FINGER_L, 2 * len(island) + first + last)
-        source = PAIR_NETS[island[0]][2]
+        source = PAIR_NETS[island[0]][1]
         nets = [source] * first
-        gate_nets += [None] * first
         for kind in island:
             nets += [source, PAIR_NETS[kind][0]]
-            gate_nets += [PAIR_NETS[kind][1]] * 2
         strips += zip(island_strips, nets + [source] * (1 + last))
         gates += island_gates
-        gate_nets += [None] * last
         x = island_strips[-1] + END_SD / 2 + DIFF_SPACE
     right = x - DIFF_SPACE
     # The gaps are narrower than the nsdm spacing, so one nsdm covers the row.
@@ -274,12 +255,7 @@ def pair_row(x, y0, y1, outward, pairs, buses):
     inner_end = (y0 if outward > 0 else y1) - outward * 0.13
     for g in gates:
         box("poly", g, inner_end, g + FINGER_L, bar_y + outward * 0.225)
-    bars = []
-    for net, group in groupby(zip(gates, gate_nets), lambda gate: gate[1]):
-        if net:
-            lefts = [g for g, _ in group]
-            bars.append((net, lefts[0], lefts[-1] + FINGER_L))
-            box("poly", lefts[0], bar_y - 0.225, lefts[-1] + FINGER_L, bar_y + 0.225)
+    box("poly", gates[1], bar_y - 0.225, gates[-2] + FINGER_L, bar_y + 0.225)
 
     for x, net in strips:
         low, high = sd_column(x, y0, y1)
@@ -301,7 +277,7 @@ def pair_row(x, y0, y1, outward, pairs, buses):
         box("met2", min(ends) - 0.2, y - 0.2, max(ends) + 0.2, y + 0.2)
         via2(RISER_X[net], y)
         stops[net].append(y)
-    return bar_y, bars, right
+    return bar_y, gates, right
 
 
 # NMOS mirror, gate bars to the IREF riser
@@ -313,20 +289,12 @@ substrate_tap(right + END_SD, MIRROR_TAP_Y)
 label("met1", LEFT_EDGE + 0.2, MIRROR_TAP_Y, "VSS")
 
 
-# cascodes, each gate bar contacted at its last finger, tap rail to the mirror's on met2
-cascode_bars = []
-for row, vcn_line_y in zip(CASCODE_ROWS, VCN_LINE_Y):
-    bar_y, bars, right = pair_row(*row)
-    outward = row[3]
-    for net, _, end in bars:
-        x = end - FINGER_L / 2
-        poly_contact(x, bar_y)
-        if net == "VCG":
-            to_riser("VCG", x, bar_y)
-        else:
-            box("met1", x - 0.15, bar_y, x + 0.15, vcn_line_y - outward * 0.16)
-            to_riser("VCN", x, vcn_line_y)
-    cascode_bars.append(bar_y)
+# cascodes, gate bars to the VCN riser, tap rail to the mirror's on met2
+for row in CASCODE_ROWS:
+    bar_y, gates, right = pair_row(*row)
+    poly_contact(gates[1] + FINGER_L / 2, bar_y)
+    to_riser("VCN", gates[1] + FINGER_L / 2, bar_y)
+substrate_tap(right + END_SD, CASCODE_TAP_Y)
 lower_edge = bar_y - 0.225
 
 for y in (MIRROR_TAP_Y, CASCODE_TAP_Y):
@@ -351,23 +319,14 @@ def single_nfet(x, y, width, length, tap_y=MIRROR_TAP_Y):
 
 SMALL_Y = -13.0
 inv_drain, inv_pad = single_nfet(-20.5, SMALL_Y, 0.42, 2.0)
-vcg_clamp_drain, vcg_clamp_pad = single_nfet(-17.6, SMALL_Y, 0.42, 1.0)
 vhold_clamp_drain, vhold_clamp_pad = single_nfet(-15.5, SMALL_Y, 0.42, 1.0)
 iref_clamp_drain, iref_clamp_pad = single_nfet(-9.5, SMALL_Y, 2.0, 0.5)
-# The VCG clamp sits closer to its neighbours than the nsdm spacing, so one nsdm covers all three.
-box("nsdm", -20.625, SMALL_Y - 0.125, vhold_clamp_drain + 0.27, SMALL_Y + 0.545)
 
 small_drain_y = SMALL_Y + 0.21
 via1(inv_drain, small_drain_y)
 via1(vhold_clamp_drain, small_drain_y)
 box("met2", vhold_clamp_drain - 0.2, small_drain_y - 0.2, VHOLD_X + 0.15, small_drain_y + 0.2)
 to_riser("IREF", iref_clamp_drain, IREF_LINE_Y)
-
-# VCG clamp's drain down to the upper cascode row's VCG line
-vcg_line_y = cascode_bars[0]
-via1(vcg_clamp_drain, small_drain_y)
-box("met2", vcg_clamp_drain - 0.15, vcg_line_y - 0.2, vcg_clamp_drain + 0.15, small_drain_y + 0.2)
-box("met2", vcg_clamp_drain - 0.15, vcg_line_y - 0.2, RISER_X["VCG"], vcg_line_y + 0.2)
 
 # XN_VCN, diode above the cascodes' tap row
 vcn_y = CASCODE_TAP_Y + 0.625
@@ -421,16 +380,11 @@ def pmos(x, y, width, length):
     return strips[0], gates[0]
 
 
-def well_tap(x, y0, y1):
-    """n-tap strap up x from y0 to y1, with its cuts under li and met1."""
-    box("tap", x - 0.2, y0, x + 0.2, y1)
-    box("nsdm", x - 0.325, y0 - 0.125, x + 0.325, y1 + 0.125)
-    box("li", x - CUT / 2, y0 + 0.04, x + CUT / 2, y1 - 0.04)
-    cut_column(["licon", "mcon"], x, y0 + 0.12, y1 - 0.12)
-    box("met1", x - 0.16, y0 + 0.08, x + 0.16, y1 - 0.08)
-
-
-well_tap(PMOS_TAP_X, -6.5, 26.0)
+box("tap", PMOS_TAP_X - 0.2, -6.5, PMOS_TAP_X + 0.2, 26.0)
+box("nsdm", PMOS_TAP_X - 0.325, -6.625, PMOS_TAP_X + 0.325, 26.125)
+box("li", PMOS_TAP_X - CUT / 2, -6.46, PMOS_TAP_X + CUT / 2, 25.96)
+cut_column(["licon", "mcon"], PMOS_TAP_X, -6.38, 25.88)
+box("met1", PMOS_TAP_X - 0.16, -6.42, PMOS_TAP_X + 0.16, 25.92)
 
 # XP_INV, gate pad below
 pinv_drain, pinv_gate = pmos(-20.5, -6.5, 0.42, 2.0)
@@ -472,78 +426,11 @@ to_riser("VCN", -21.05, 27.4)
 box("lvtn", -20.8, 24.6, -18.3, 28.1)
 
 
-# gain-boost amplifier
-
-# XP_AMP_MINUS on the outer two fingers and XP_AMP_PLUS on the inner two, sharing the amp_tail
-# strips, the outer pair's gate bar below and the inner pair's above
-box("nwell", 50.45, AMP_Y - 0.475, array_right - 0.05, array_bottom + 1.2)
-amp_strips, amp_gates = finger_row("p", AMP_X, AMP_Y, AMP_W, FINGER_L, 4)
-for x in amp_strips:
-    sd_column(x, AMP_Y, AMP_Y + AMP_W)
-minus_y, plus_y = AMP_Y - 0.575, AMP_Y + AMP_W + 0.575
-for g in amp_gates[::3]:
-    box("poly", g, minus_y - 0.225, g + FINGER_L, AMP_Y + AMP_W + 0.13)
-for g in amp_gates[1:3]:
-    box("poly", g, AMP_Y - 0.13, g + FINGER_L, plus_y + 0.225)
-box("poly", amp_gates[0], minus_y - 0.225, amp_gates[3] + FINGER_L, minus_y + 0.225)
-box("poly", amp_gates[1], plus_y - 0.225, amp_gates[2] + FINGER_L, plus_y + 0.225)
-for gate, y, net in ((amp_gates[0], minus_y, "sink_mid"), (amp_gates[1], plus_y, "diode_mid")):
-    poly_contact(gate + FINGER_L / 2, y)
-    to_riser(net, gate + FINGER_L / 2, y)
-
-# outer drains to VCG, the sources joined on met2
-to_riser("VCG", amp_strips[0], AMP_Y + 1.0)
-via1(amp_strips[4], AMP_Y + 1.0)
-for x in amp_strips[1::2]:
-    via1(x, AMP_Y + 3.0)
-box("met2", amp_strips[1] - 0.2, AMP_Y + 2.8, amp_strips[3] + 0.2, AMP_Y + 3.2)
-
-# well tap beside the pair, up to the ring's VDDA strap
-well_tap(AMP_TAP_X, AMP_Y, AMP_Y + AMP_W)
-vdda_y = -PITCH_Y + sum(VDDA_ROW) / 2
-box("met1", AMP_TAP_X - 0.16, AMP_Y + AMP_W - 0.5, AMP_TAP_X + 0.16, vdda_y + 0.16)
-via1(AMP_TAP_X, vdda_y)
-
-# XP_AMP_TAIL, drain straight down to the pair's sources
-tail_strips, tail_gates = finger_row("p", TAIL_X, TAIL_Y, 1.0, 1.25, 1)
-for x in tail_strips:
-    sd_column(x, TAIL_Y, TAIL_Y + 1.0)
-tail_pad = (tail_gates[0] + 0.625, TAIL_Y + 1.385)
-box("poly", tail_gates[0], TAIL_Y - 0.13, tail_gates[0] + 1.25, tail_pad[1] + 0.165)
-poly_contact(*tail_pad)
-to_riser("VBC", *tail_pad)
-box("lvtn", TAIL_X - 0.3, TAIL_Y - 0.3, tail_strips[1] + 0.445, TAIL_Y + 1.3)
-box("met1", tail_strips[0] - 0.15, TAIL_Y + 0.5, tail_strips[0] + 0.15, array_bottom + 1.2)
-box("met1", amp_strips[3] - 0.16, AMP_Y + AMP_W - 0.5, amp_strips[3] + 0.16, TAIL_Y + 0.5)
-
-# XN_AMP_DIODE and XN_AMP_OUT above the cascodes' tap row, sharing their source and gate bar
-load_strips, load_gates = finger_row("n", LOAD_X, LOAD_Y, 2.0, 4.0, 2)
-for x in load_strips:
-    low, _ = sd_column(x, LOAD_Y, LOAD_Y + 2.0)
-to_tap(load_strips[1], low, CASCODE_TAP_Y)
-load_bar_y = LOAD_Y + 2.575
-for g in load_gates:
-    box("poly", g, LOAD_Y - 0.13, g + 4.0, load_bar_y + 0.225)
-box("poly", load_gates[0], load_bar_y - 0.225, load_gates[1] + 4.0, load_bar_y + 0.225)
-load_pad = (load_gates[0] + 2.0, load_bar_y)
-poly_contact(*load_pad)
-diode_link(load_strips[0], load_pad, LOAD_Y + 1.0)
-to_riser("VCG", load_strips[2], LOAD_Y + 1.0)
-
-# amp_mirror from the pair's middle strip down to the load bar
-mirror_x = amp_strips[2]
-box("met1", load_pad[0], load_bar_y - 0.155, mirror_x + 0.15, load_bar_y + 0.155)
-box("met1", mirror_x - 0.15, load_bar_y, mirror_x + 0.15, AMP_Y + 0.5)
-
-# cascodes' tap row, on under the loads
-substrate_tap(load_strips[-1] + END_SD / 2, CASCODE_TAP_Y)
-
-
-# PD to the five gates
+# PD to the four gates
 box("met1", LEFT_EDGE, PD_Y - 0.15, iref_clamp_pad[0] + 0.2, PD_Y + 0.15)
 label("met1", LEFT_EDGE + 0.2, PD_Y, "PD")
 box("met1", pinv_pad[0] - 0.15, inv_pad[1], pinv_pad[0] + 0.15, pinv_pad[1])
-for x, y in (vhold_clamp_pad, vcg_clamp_pad, iref_clamp_pad):
+for x, y in (vhold_clamp_pad, iref_clamp_pad):
     box("met1", x - 0.15, y, x + 0.15, PD_Y)
 
 

@@ -11,9 +11,9 @@ XN_CASCODE_IN IREF VCN diode_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as
 
 * x8 sink into VBP, cascoded
 * Eight copies of the diode, so the ratio is exact by construction. Without a cascode the sinks'
-* drain is VBP, which follows VDDA, and the full scale moved 10 %/V. The sinks sit at 0.17 V at
-* slow_cold (Vdsat 0.08 V) under VBP's 0.28 V, which leaves a passive cascode only 0.11 V, so
-* the amplifier below drives the cascodes' gates and holds the sinks at the diode's VDS.
+* drain is VBP, which follows VDDA, and the full scale moved 10 %/V. Each sink's cascode is the
+* input cascode's copy, so the sinks sit at 0.17 V at slow_cold (Vdsat 0.08 V), under VBP's
+* 0.28 V, and the cascodes keep 0.11 V (Vdsat 0.06 V).
 XN_SINK0 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN_SINK1 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN_SINK2 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -22,35 +22,22 @@ XN_SINK4 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd
 XN_SINK5 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN_SINK6 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XN_SINK7 sink_mid IREF VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XN_CASCODE0 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE1 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE2 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE3 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE4 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE5 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE6 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XN_CASCODE7 VBP VCG sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE0 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE1 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE2 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE3 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE4 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE5 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE6 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XN_CASCODE7 VBP VCN sink_mid VSS sky130_fd_pr__nfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
-* input cascode's gate
-* A diode of 1.5/1 at the input cascode's current, so at about seven times its current density.
-* Its VGS exceeds the cascode's by a near-PTAT step, 0.17 V at slow_cold and 0.23 V at fast_hot,
-* which sets the diode's VDS, and through the amplifier the sinks', and grows where VBP does. The lvt feed copies the VBC branch and is off
+* cascode gate
+* A diode of 1.5/1 at the input cascode's current, so at about seven times the cascodes' current
+* density. Its VGS exceeds theirs by a near-PTAT step, 0.17 V at slow_cold and 0.23 V at fast_hot,
+* which sets the sinks' VDS and grows where VBP does. The lvt feed copies the VBC branch and is off
 * in power-down with it.
 XP_VCN VCN VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XN_VCN VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* gain-boost amplifier of the sink cascodes
-* A five-transistor OTA compares the sinks' drain with the diode's and drives the eight sink
-* cascodes' gates (VCG). The pair is pfet_01v8, not lvt, because its sources must sit a full VSG
-* above its 0.17 to 0.23 V inputs for VCG to reach 0.86 V at slow_cold. The cascodes' 5.5 pF on
-* VCG set the one dominant pole. The tail copies the VBC branch and is off in power-down with it,
-* and the clamp then holds VCG at VSS.
-XP_AMP_TAIL amp_tail VBC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=1 l=1.25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XP_AMP_PLUS amp_mirror diode_mid amp_tail VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 8/2 keeps the offset near 1.5 mV
-XP_AMP_MINUS VCG sink_mid amp_tail VDDA sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XN_AMP_DIODE amp_mirror amp_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long load for gain
-XN_AMP_OUT VCG amp_mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN_CLAMP_VCG VCG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * PMOS master
 * 80 separate array units (1 uA each) so that the master matches the array unit for unit

@@ -25,7 +25,6 @@ bthermal thermal 0 v = 8.617333e-5 * (temper + 273.15)
 op
 let vbp_v = v(vbp)
 let vcn_v = v(xbias.vcn)
-let vcg_v = v(xbias.vcg)
 let sink_vds_v = v(xbias.sink_mid)
 let sink_vdsat_v = @m.xbias.xn_sink0.msky130_fd_pr__nfet_01v8[vdsat]
 let sink_margin_v = sink_vds_v - sink_vdsat_v
@@ -35,7 +34,7 @@ let cascode_margin_v = cascode_vds_v - cascode_vdsat_v
 let diode_vds_v = v(xbias.diode_mid)
 let sink_vds_ut = sink_vds_v / v(thermal)
 let array_ua = i(vcs) * 1e6
-print vbp_v vcn_v vcg_v sink_vds_v sink_vdsat_v sink_margin_v cascode_vds_v cascode_vdsat_v cascode_margin_v
+print vbp_v vcn_v sink_vds_v sink_vdsat_v sink_margin_v cascode_vds_v cascode_vdsat_v cascode_margin_v
 print diode_vds_v sink_vds_ut array_ua
 
 * array current over the supply range, in %/V of its value at the corner's VDDA

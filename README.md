@@ -59,10 +59,11 @@ followers are lvt devices, so the off gate stands at least 0.35 V above its swit
 hot low-supply crossings, where each off switch leaks about 0.1 nA into the other output (design
 note on the off switch's leakage).
 
-The bias block's x8 NMOS mirror is cascoded so that the full scale does not follow VDDA. VBP, the
-sinks' output, sits one master VSG below VDDA and moved them by 10 %/V before. The sinks' cascodes
-are gain-boosted by a small OTA that holds the sinks at the diode's VDS, because VBP leaves a
-passive cascode only 0.11 V at slow_cold (design note on the bias's supply sensitivity).
+The bias block's x8 NMOS mirror is a wide-swing cascode, so that the full scale follows VDDA
+far less. VBP, the sinks' output, sits one master VSG below VDDA and moved the full scale by
+10 %/V before. Now it moves 0.2 to 0.6 %/V, which still misses our own row of 0.3 %/V at tt and
+slow_cold, because VBP leaves a passive cascode only 0.11 V at slow_cold (design note on the bias's
+supply sensitivity).
 
 While READY is low, the cells' wake current charges every CS node within some 15 ns, and the off
 IOUT switches couple that step into IOUT. The load block therefore has an nfet shunt of W/L =

@@ -70,6 +70,18 @@ The reference's 10 uA is not counted in VDDA. In power-down the IREF clamp sinks
 keeps flowing unless the chip turns its reference off. A reference that runs from VDDA would add
 its 10 uA to the power-down current below.
 
+## Supply sensitivity and leakage
+
+The full scale at code 255 moves with VDDA by the supply-sensitivity row's figure in the table
+below, the larger of its endpoint slope from 1.62 to 1.98 V and its steepest 60 mV step, in %/V of
+the full scale at the corner's own VDDA. The x8 mirror in the bias is cascoded for it, and the row
+of at most 0.3 %/V is met at fast_hot but not yet at tt and slow_cold, where the step from 1.62 to
+1.68 V is steepest (design note on the bias's supply sensitivity).
+
+At 125 C and 1.62 V every off switch leaks about 0.1 nA from its cell into the other output, so
+code 0 sits within 0.01 LSB of zero at both hot low-supply crossings (ss with resistors high, ff
+with resistors low). The model carries that leakage as a function of the output's level.
+
 The supplies were also run 0.36 V apart (1.62 V and 1.98 V either way) in the crossing runs, and
 every row held there (doc/crossings.rst).
 
@@ -94,8 +106,12 @@ mismatch samples that the row asks for (4 for the static rows, 2 for the transie
 core" means the four drawn blocks extracted with their capacitance, the routes between them
 estimated from the floorplan, the logic through d_cosim and the kit's standard cells as their SPICE
 netlists. The rows of the logic and its flow have no analog corner: the flow times the kit's
-ss_100C_1v60 and ff_n40C_1v95 cell libraries. The held_at_zero row is our own. The others are the
-specification's.
+ss_100C_1v60 and ff_n40C_1v95 cell libraries. The held_at_zero, model_inl, supply-sensitivity and
+hot low-supply crossing rows are our own. The others are the specification's. signoff's own table
+marks the rows of the whole-circuit deck benches (step, wake, walk, powerdown, active, supply) "met
+on the schematic", because the kit's sky130_fd_sc_hd__buf_1 cells at the logic interface are
+simulated from the kit's SPICE netlist, which it counts as a schematic. Every Posvid block in those
+rows is extracted.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
