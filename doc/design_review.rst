@@ -7,7 +7,8 @@ design follows it and which test or run covers it. The first whole circuit was t
 (R11 to R15), and so was the plan of the drawn array (R16 to R18). The drawn and extracted design
 was read by a reviewer who had no part in it and got only the specification, the plan and the
 landed circuit (R19 to R21), and read again with the CI run behind it (R22 to R27). Last, the plan
-of the drawn core and of Posvid10 was reviewed (R28 to R32). "CI" means ``signoff run`` on every
+of the drawn core and of Posvid10 was reviewed (R28 to R32), and the drawn core itself with the
+plans that followed it (R33 to R45). "CI" means ``signoff run`` on every
 configuration in signoff/ as ``.ci/run`` calls it, which runs every bench at tt, slow_cold and
 fast_hot with the fixed-seed mismatch draws that each row asks for. Every leaf block is now drawn,
 and every bench simulates the whole core extracted (capacitance only), with the routes between the
@@ -440,7 +441,10 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
      - Threatens CI's limit
      - The model-moving fault moved from the drawn core's configuration, where it reran twelve
        linearity runs, to signoff/posvid.toml on the model_inl row, one nominal run at tt.
-       ``.ci/run`` prints each configuration's CPU minutes.
+       ``.ci/run`` prints each configuration's CPU minutes. The budgets are not met yet: the run
+       on commit 3cde428 took 113.8 and 66.0 CPU minutes against 60 and 25, because the repaired
+       circuit's linearity sweep falls back to gmin stepping at more of its points (listed in
+       signoff/pending as ci_cpu).
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code
@@ -448,7 +452,8 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
      - Takes Posvid10's INL margin
      - The bound is per off switch, at most 0.15 nA, so 0.01 LSB of Posvid at code 0.
      - ``make switch-leak`` (0.127 and 0.116 nA a switch at the two crossings, schematic); zero_lsb
-       and model_leak_na of the crossing rows' linearity runs.
+       (0.0076 and 0.0058 LSB) and model_leak_na (0.117 and 0.090 nA) of the crossing rows'
+       linearity runs in CI.
    * - R37
      - At ff, 1.62 V, 125 C the gate stood 0.4 V above CS and still leaked 3.2 nA, so a gate margin
        is no bound.
@@ -460,7 +465,8 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
        of margin, and the hold alone would need 1.3 nA and a 0.3 us off gate.
      - Would steer to a wrong fix
      - Both together, with the hold cut to about a quarter. The off gate holds its level before
-       every edge, and the gates cross at 0.085 V or below at the three corners.
+       every edge (1.00 to 1.50 V over the corners), and the gates cross at 0.145 V or below on
+       the extracted core (0.125 V at slow_cold, against the 0.15 V that R3 asks there).
      - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row.
    * - R40
      - The full scale moved 10.1 %/V with VDDA at tt (12.7 at slow_cold, 7.8 at fast_hot), because

@@ -50,6 +50,11 @@ ROWS = [
 ]
 
 
+# Rows judged at a crossing of the ranges, which has no tt run
+CROSSING_ROWS = {"crossing_slow_hot_inl", "crossing_slow_hot_model_agreement", "crossing_fast_hot_low_inl",
+                 "crossing_fast_hot_low_model_agreement"}
+
+
 def number(value):
     return f"{value:.4g}"
 
@@ -97,12 +102,13 @@ def main():
             sys.exit(f"{path} has no value of row {row}")
         found = values[row]
         typical = [value for where, value, _ in found if where.split()[0] == "tt"]
-        if not typical:
+        if not typical and row not in CROSSING_ROWS:
             sys.exit(f"{path} has no tt value of row {row}")
         every = [value for _, value, _ in found]
+        mean = number(statistics.mean(typical)) if typical else "-"
         if row not in bounds:
             sys.exit(f"{CONFIGURATION} has no row {row}")
-        print(f"| {title} | {bounds[row]} | {number(min(every))} | {number(statistics.mean(typical))} | {number(max(every))} "
+        print(f"| {title} | {bounds[row]} | {number(min(every))} | {mean} | {number(max(every))} "
               f"| {found[0][2]} | {source} |")
 
 

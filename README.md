@@ -132,55 +132,71 @@ routes between them estimated from the floorplan) with the logic through d_cosim
 table says model or routed logic. Each is the worst over the corners and fixed-seed mismatch
 samples that its row asks for. The limits are in the datasheet's table (doc/datasheet.md).
 
+signoff's own table marks the rows of the whole-circuit deck benches (step, wake, walk, powerdown,
+active, supply) "met on the schematic". That is because the kit's sky130_fd_sc_hd__buf_1 cells,
+which stand for the logic's output stage at the interface, are simulated from the kit's SPICE
+netlist, which signoff counts as a schematic. Every Posvid block in those rows is extracted.
+
 | Row | Worst figure | Where | Status |
 |---|---|---|---|
-| inl | 0.332 LSB | slow_cold, sample 4 | met |
-| dnl | 0.132 LSB | slow_cold, sample 3 | met |
-| carry_settle | 9.67 ns | fast_hot, sample 2 | met |
-| wake | 0.0001 LSB | every corner | met |
+| inl | 0.248 LSB | slow_cold, sample 1 | met |
+| dnl | 0.096 LSB | slow_cold, sample 1 | met |
+| carry_settle | 10.04 ns | fast_hot, sample 2 | met |
+| wake | 0.0017 LSB | fast_hot, sample 1 | met |
 | ready_cycles | 12 | every corner and sample | met |
-| held_at_zero (our own row) | 0.383 LSB | slow_cold, sample 2 | met |
-| powerdown_current | 0.0482 uA | fast_hot at 125 C, sample 2 | met |
-| active_current | 0.369 mA | tt, sample 1 | met |
-| function_typical | 0.0171 LSB | tt | met |
-| function | 0.0303 LSB | fast_hot | met |
-| fullscale | 0.5963 V | tt | met |
-| model_agreement | 0.023 LSB | fast_hot, sample 3 (model against extracted core) | met |
+| held_at_zero (our own row) | 0.325 LSB | slow_cold, sample 2 | met |
+| powerdown_current | 0.0789 uA | fast_hot at 125 C, sample 1 | met |
+| active_current | 0.377 mA | tt, sample 1 | met |
+| function_typical | 0.0161 LSB | tt | met |
+| function | 0.0225 LSB | fast_hot | met |
+| fullscale | 0.6009 V | tt | met |
+| model_agreement | 0.0077 LSB | fast_hot, sample 1 (model against extracted core) | met |
+| model_inl (our own row) | 0.0046 LSB | tt, nominal (model) | met |
+| supply_sensitivity (our own row) | 0.594 %/V | slow_cold (0.324 at tt, 0.219 at fast_hot) | not met, listed in signoff/pending |
+| crossing_slow_hot_inl, crossing_slow_hot_model_agreement (our own rows) | 0.036 LSB, 0.0022 LSB | ss, 1.62 V, 125 C, resistors high, nominal | met |
+| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0296 LSB, 0.0011 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
 | logic_bench, logic_reset | 0 and 0 | RTL and synthesised netlist | met |
 | flow_period, flow_derate | 100 ns, 5 % | routed logic | met |
 | setup_slack_slow, hold_slack_slow | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
 | setup_slack_fast, hold_slack_fast | 3.785 ns, 0.107 ns | routed logic, ff_n40C_1v95 | met |
 | route_violations | 0 | routed logic | met |
-| glitch (stretch) | 0.319 pV·s | fast_hot, sample 1 | met |
+| glitch (stretch) | 0.414 pV·s | fast_hot, sample 2 | met |
 | sfdr (stretch) | 67.4 dBc | tt, model | met |
-| posvid_array inl | 0.332 LSB | slow_cold, sample 4 | met |
+| posvid_array inl | 0.248 LSB | slow_cold, sample 1 | met |
 
-signoff/posvid.toml ends SIGNOFF PASS, and its two planted faults are caught: the IREF clamp gated
-by the inverted PD in the schematic and the drawn bias alike (powerdown_current), and two
-rank-table entries swapped in the logic (logic_bench). signoff/posvid_array.toml ends SIGNOFF PASS:
-DRC, LVS and extraction of all four blocks, the INL row on the extracted core, and its two faults
-caught, two crossed n_p tracks in the array (by the placement test) and the two LSB switch cells
-wired to each other's cascode in posvid_dac (inl, with the model's INL moving alike).
+signoff/posvid.toml ends SIGNOFF OPEN, on the supply-sensitivity row alone, which signoff/pending
+lists. Its three planted faults are caught: the IREF clamp gated by the inverted PD in the schematic
+and the drawn bias alike (powerdown_current), two rank-table entries swapped in the logic
+(logic_bench), and the two LSB switch cells wired to each other's cascode in posvid_dac
+(model_inl). In a run of that last fault outside CI (`signoff sim signoff/posvid.toml linearity
+--corner tt --samples 0` on a patched copy of commit 3cde428), the transistors' INL at tt moves
+alike with the model's, to 1.0068 LSB against the model's 1.0043 LSB. signoff/posvid_array.toml
+ends SIGNOFF PASS: DRC, LVS and extraction of all four blocks, the INL row on the extracted core,
+and its fault caught, two crossed n_p tracks in the array (by the placement test).
 signoff/posvid10.toml ends SIGNOFF OPEN on its placeholder rows.
 
-Other figures of the same run, worst over corners and samples: the gates of the switch pair cross
-at 0.12 V or below, the off gate sits at 0.81 to 1.29 V just before an edge, and the least cascode
-VSD through the carry is 0.61 V. The held excursion peaks 236 to 296 ns after PD falls. A
-linearity run takes 1.6 to 2.1 CPU minutes at tt and 2.8 to 3.6 at slow_cold, and falls back to
-gmin stepping at 57 to 80 of its points at tt and 167 to 230 at slow_cold (design note on the
-linearity sweep's gmin stepping). `make crossings` runs every bench at six crossings of the ranges
-outside these corners (doc/crossings.rst). Every row holds there but two. The model agreement
-misses by 0.04 LSB at one crossing (ss, 1.62 V, 125 C) and is listed in signoff/pending, and the
-full scale follows the resistor corner, which is why its row is specified at typical alone.
+Other figures of the same run: the gates of the switch pair cross at 0.145 V or below (0.125 V at
+slow_cold), the off gate sits at 1.00 to 1.50 V just before an edge, and the least cascode VSD
+through the carry is 0.61 V. The held excursion peaks 254 to 299 ns after PD falls. At both hot
+low-supply crossings code 0 sits at 0.0076 and 0.0058 LSB, each off switch leaks 0.117 and
+0.090 nA into the other output (the model's leakage table), and the off gate stands 0.36 and
+0.60 V above its source at code 255. `make crossings` runs every bench at six crossings of the
+ranges outside these corners (doc/crossings.rst).
 
 One known effect binds no row. The reset test's case that starts from an unknown state with PD low
 leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_pd_low = 66). PD is
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit ad65ee0 on 2026-12-23 with ../shared beside it and an
-empty HOME: green, 1036 s of wall time and 100 CPU minutes, with 8 simulations at a time on 8
-CPUs.
+Run: `.ci/run` in a fresh clone of commit 3cde428 on 2026-12-23 with ../shared beside it and an
+empty HOME: green, 2093 s of wall time and 180 CPU minutes with 8 simulations at a time on 8 CPUs,
+which is over both of our aims. signoff/posvid.toml took 113.8 CPU minutes and
+signoff/posvid_array.toml 66.0, against budgets of 60 and 25, and CI's wall time was 35 minutes
+against the aim of 30. For the last 20 minutes a crossing run (`make crossings` with 4 simulations
+at a time) shared the machine, so posvid_array's figures carry some of its load. Most of the rise
+is the linearity sweep, which now takes 3.3 to 3.9 CPU minutes a run at tt and up to 8.8 at
+slow_cold, because more of its points fall back to gmin stepping (all 332 in two fast_hot samples).
+signoff/pending lists this.
 
 ## Posvid10
 

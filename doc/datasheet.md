@@ -115,19 +115,25 @@ rows is extracted.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
-| Endpoint INL | at most 0.7 LSB | 0.0937 | 0.184 | 0.3317 | LSB | extracted core |
-| DNL | at most 0.4 LSB | 0.0618 | 0.0846 | 0.1318 | LSB | extracted core |
-| Major-carry settling to 0.5 LSB | at most 80 ns | 8.23 | 8.343 | 9.671 | ns | extracted core |
-| Midscale glitch area (stretch) | at most 2 pV*s | 0.1892 | 0.22 | 0.3194 | pV*s | extracted core |
-| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0001 | 0.0001 | 0.0001 | LSB | extracted core |
+| Endpoint INL | at most 0.7 LSB | 0.1126 | 0.174 | 0.2479 | LSB | extracted core |
+| DNL | at most 0.4 LSB | 0.0519 | 0.07577 | 0.096 | LSB | extracted core |
+| Major-carry settling to 0.5 LSB | at most 80 ns | 7.036 | 7.928 | 10.04 | ns | extracted core |
+| Midscale glitch area (stretch) | at most 2 pV*s | 0.3146 | 0.3248 | 0.4144 | pV*s | extracted core |
+| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0004 | 0.00105 | 0.0017 | LSB | extracted core |
 | Clock edges from PD falling to READY | exactly 12 cycles | 12 | 12 | 12 | cycles | extracted core |
-| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.1956 | 0.3428 | 0.3828 | LSB | extracted core |
-| VDDA current in power-down, 125 C | at most 1 uA | 0.01921 | 0.02688 | 0.04822 | uA | extracted core |
-| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3681 | 0.3684 | 0.3688 | mA | extracted core |
-| Code walk error, tt | at most 1 LSB | 0.0171 | 0.0171 | 0.0171 | LSB | extracted core |
-| Code walk error, every corner | at most 1 LSB | 0.0088 | 0.0171 | 0.0303 | LSB | extracted core |
-| IOUT at code 255, tt | 0.57 to 0.63 V | 0.5963 | 0.5963 | 0.5963 | V | extracted core |
-| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0001 | 0.001825 | 0.0233 | LSB | model against extracted core |
+| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.2917 | 0.2962 | 0.3247 | LSB | extracted core |
+| VDDA current in power-down, 125 C | at most 1 uA | 0.02848 | 0.04059 | 0.07887 | uA | extracted core |
+| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3747 | 0.3757 | 0.3768 | mA | extracted core |
+| Code walk error, tt | at most 1 LSB | 0.0161 | 0.0161 | 0.0161 | LSB | extracted core |
+| Code walk error, every corner | at most 1 LSB | 0.0061 | 0.0161 | 0.0225 | LSB | extracted core |
+| IOUT at code 255, tt | 0.57 to 0.63 V | 0.6009 | 0.6009 | 0.6009 | V | extracted core |
+| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0015 | 0.00215 | 0.0077 | LSB | model against extracted core |
+| Model's worst INL, nominal, tt | at most 0.7 LSB | 0.0046 | 0.0046 | 0.0046 | LSB | model |
+| Full scale against VDDA, code 255 | at most 0.3 %/V | 0.2188 | 0.3242 | 0.5936 | %/V | extracted core |
+| Endpoint INL, ss, 1.62 V, 125 C | at most 0.7 LSB | 0.036 | - | 0.036 | LSB | extracted core |
+| Model against transistors, ss, 1.62 V, 125 C | at most 0.1 LSB | 0.0022 | - | 0.0022 | LSB | model against extracted core |
+| Endpoint INL, ff, 1.62 V, 125 C | at most 0.7 LSB | 0.0296 | - | 0.0296 | LSB | extracted core |
+| Model against transistors, ff, 1.62 V, 125 C | at most 0.1 LSB | 0.0011 | - | 0.0011 | LSB | model against extracted core |
 | SFDR, 1 MHz tone at 10 MS/s (stretch) | at least 58 dBc | 67.4 | 67.4 | 67.4 | dBc | model |
 | Logic bench failures | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
 | Unknown outputs after reset | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
@@ -139,14 +145,16 @@ rows is extracted.
 | Hold slack, fast | at least 0 ns | 0.1067 | 0.1067 | 0.1067 | ns | routed logic |
 | Routing violations | at most 0 | 0 | 0 | 0 |  | routed logic |
 
-Every binding row is met, and so are both stretch rows. The drawn core's own configuration judges
-the INL row again on the same extracted netlists, with the same result, after DRC in Magic's full
-rules and the kit's KLayout deck, LVS by netgen and extraction of all four blocks.
+Every binding row of the specification is met, and so are both stretch rows. Of our own rows the
+supply sensitivity is not met at tt and slow_cold and stands in signoff/pending, and the others are
+met. The drawn core's own configuration judges the INL row again on the same extracted netlists,
+with the same result, after DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen and
+extraction of all four blocks.
 
-Run: `.ci/run` in a fresh clone of commit ad65ee0 on 2026-12-23, with ../shared beside it and an
+Run: `.ci/run` in a fresh clone of commit 3cde428 on 2026-12-23, with ../shared beside it and an
 empty HOME, the same run as the README's results; tools/datasheet_rows.py wrote the table from that
-run's folders. Every configuration ended as it should: the macro's and the drawn core's SIGNOFF
-PASS, and Posvid10's placeholder SIGNOFF OPEN.
+run's folders. The macro's configuration ended SIGNOFF OPEN on the one listed row, the drawn core's
+SIGNOFF PASS, and Posvid10's placeholder SIGNOFF OPEN.
 
 ## Held at zero through wake
 
@@ -162,7 +170,7 @@ at fast_hot (0.002 LSB).
 
 | Figure | Value | From |
 |---|---|---|
-| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.66 mW (0.368 mA at 1.8 V) | extracted core |
+| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.68 mW (0.376 mA at 1.8 V) | extracted core |
 | posvid_array (units, cascode strip, dummy ring) | 18450 um², 129.2 um by 142.8 um | layout |
 | posvid_bias | 10381 um², 85.1 um by 122.0 um | layout |
 | posvid_switch, 65 cells | 5460 um², 8.4 um by 10.0 um each | layout |
