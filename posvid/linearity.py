@@ -77,14 +77,21 @@ def drive(cell, table, level):
     return f"bd{cell} d{cell} 0 v = pwl(v(code), {pairs}) + pwl(v(select), {bump})"
 
 
-def without_capacitors(netlist):
+def shorted_dummy(line):
+    """True for a MOS subcircuit instance whose drain, gate and source share one net."""
+    words = line.split()
+    return (len(words) >= 6 and words[0][0] in "xX" and "fet" in words[5].lower()
+            and words[1] == words[2] == words[3])
+
+
+def for_static_sweep(netlist):
     """The netlist text less its capacitor elements (and their continuation lines), which carry no
-    current in a DC analysis."""
+    current in a DC analysis, and less its shorted dummies, which carry only junction leakage."""
     kept, dropping = [], False
     for line in netlist.splitlines():
         if line.startswith("+") and dropping:
             continue
-        dropping = re.match(r"c\S*\s", line, re.I) is not None
+        dropping = re.match(r"c\S*\s", line, re.I) is not None or shorted_dummy(line)
         if not dropping:
             kept.append(line)
     return "\n".join(kept) + "\n"
@@ -93,7 +100,7 @@ def without_capacitors(netlist):
 def dc_netlist(folder, netlist):
     """A copy of the blocks' netlist for the static sweeps, in the run's folder."""
     path = Path(folder) / "cells_dc.spice"
-    path.write_text(without_capacitors(Path(netlist).read_text()))
+    path.write_text(for_static_sweep(Path(netlist).read_text()))
     return path
 
 
@@ -176,7 +183,9 @@ def main():
     table = rtl_table.cell_table(ROOT)
     try:
         # The extracted blocks' capacitors only slow the sweep down: without them ngspice took 40 % less CPU
-        # for the same levels (within 0.0005 LSB, tt sample 1).
+        # for the same levels (within 0.0005 LSB, tt sample 1). The shorted dummies carry no current but
+        # their junctions', yet with them Newton's warm start failed at every point of a sweep that
+        # changed nothing (design note on the linearity sweep's gmin stepping).
         netlist = dc_netlist(folder, os.environ["SIGNOFF_NETLIST"])
         text = deck(os.environ["SIGNOFF_HEADER"], netlist, table, float(os.environ["SIGNOFF_VDDD"]))
     except measure.MeasurementError as error:

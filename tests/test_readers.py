@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from posvid.linearity import load_probes, without_capacitors
+from posvid.linearity import load_probes, for_static_sweep
 from posvid.measure import MeasurementError
 from posvid.rtl_table import CELLS, CODES, PREFIX, TableError, cell_table, parse_table
 from posvid.waveform import read_table
@@ -156,7 +156,7 @@ def test_flawed_load_netlist_fails(flaw, message):
         load_probes(flaw(EXTRACTED_LOAD))
 
 
-# Capacitors dropped from the netlist of the static sweeps
+# Capacitors and shorted dummies dropped from the netlist of the static sweeps
 
 def test_capacitors_are_dropped_with_their_continuation_lines():
     text = "\n".join([
@@ -170,7 +170,7 @@ def test_capacitors_are_dropped_with_their_continuation_lines():
         "* Cw2 in a comment stays",
         ".ends",
     ])
-    assert without_capacitors(text).splitlines() == [
+    assert for_static_sweep(text).splitlines() == [
         ".subckt posvid_load IOUT IOUTB VSS VDDA READY",
         "X1 IOUT VSS VSS sky130_fd_pr__res_high_po_1p41 l=9",
         "X2 IOUT readyb VSS VSS sky130_fd_pr__nfet_01v8",
@@ -180,5 +180,25 @@ def test_capacitors_are_dropped_with_their_continuation_lines():
     ]
 
 
-def test_a_netlist_without_capacitors_is_unchanged():
-    assert without_capacitors(LOAD_SCHEMATIC) == LOAD_SCHEMATIC.rstrip("\n") + "\n"
+def test_a_netlist_for_static_sweep_is_unchanged():
+    assert for_static_sweep(LOAD_SCHEMATIC) == LOAD_SCHEMATIC.rstrip("\n") + "\n"
+
+
+def test_shorted_dummies_are_dropped_and_other_devices_kept():
+    text = "\n".join([
+        ".subckt posvid_bias VDDA VSS IREF PD VBP VBC VHOLD",
+        "X1 VDDA VDDA VDDA VDDA sky130_fd_pr__pfet_01v8 ad=0.725 pd=5.58",
+        "+ as=131.9 ps=1008.4 w=2.5 l=5",
+        "X2 sink_mid sink_mid sink_mid VSS sky130_fd_pr__nfet_01v8 w=10 l=2",
+        "X3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2",
+        "X4 VSS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1",
+        "X5 VBP VBP VBP sky130_fd_pr__res_high_po_1p41 l=9",
+        ".ends",
+    ])
+    assert for_static_sweep(text).splitlines() == [
+        ".subckt posvid_bias VDDA VSS IREF PD VBP VBC VHOLD",
+        "X3 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2",
+        "X4 VSS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1",
+        "X5 VBP VBP VBP sky130_fd_pr__res_high_po_1p41 l=9",
+        ".ends",
+    ]

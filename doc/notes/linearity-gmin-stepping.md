@@ -111,3 +111,18 @@ them, with 88 and 64 points of gmin stepping, and the levels agreed within 0.000
 linearity and spectrum benches therefore write a copy of the blocks' netlist without capacitors
 (cells_dc.spice in the run's folder) for their static sweeps. The route estimates of posvid_dac,
 which the harness includes, stay in.
+
+## The shorted dummies
+
+After the switch cell and the bias were repaired, the fallback grew: in CI on commit 3cde428 two
+fast_hot samples fell back at all 332 points, and a run took 3.3 to 3.9 CPU minutes at tt and up to
+8.8 at slow_cold. On fast_hot sample 1 of that run, a nine-point sweep that changes nothing (code
+0 to 0.4) fell back at every point. Putting the bias's schematic in place of its extracted netlist
+removed every fallback, and so did removing only the extracted bias's shorted dummies (devices
+whose drain, gate and source share one net, 47 of them, among them the array-unit dummies on VDDA
+and the cascode rows' end dummies on sink_mid), or only the VDDA ones, or only the three on VSS.
+That the cause moves with any of these suggests the matrix's pivoting rather than a device, which
+we infer but have not proven. A shorted dummy carries no current but its junctions' leakage (about
+0.3 nA at ff and 125 C for the largest, 126 um² on sink_mid, against the sinks' 80 uA), so the
+static sweeps now drop them from their copy of the netlist as they drop the capacitors. On the same
+sample the first 31 codes then took 12 s with no fallback, against 35 s with 31.
