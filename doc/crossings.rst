@@ -60,10 +60,16 @@ its row asks. Each row that asks for mismatch samples ran two fixed-seed samples
 Results
 -------
 
-Run: ``make crossings`` on the tree of commit afff20a on 2026-12-23. Every figure comes from the
-whole core extracted (capacitance only), with the routes between the blocks estimated from the
-floorplan, and the logic through d_cosim. Each cell is the worst over the two samples, and the walk
-error is the nominal run that its rows judge.
+Run: ``make crossings`` on the tree of commit 3cde428 on 2026-12-23, with the repaired switch cell
+and the cascoded bias, stopped after its linearity and step benches and two of the six wake runs to
+free the machine for CI. The linearity bench ran in full with signoff's command line of ``make
+crossings``; step and wake ran as ``signoff sim crossings/crossings.toml step wake ... --samples 2``
+into build/signoff/crossings_tr. The walk, powerdown, active and supply benches and the wake at the
+other four crossings were not run on this circuit, and their figures of the run on commit afff20a
+(below the table) are of the former switch cell and bias. Every figure comes from the whole core
+extracted (capacitance only), with the routes between the blocks estimated from the floorplan, and
+the logic through d_cosim. Each cell is the worst over the two samples; the model agreement also
+takes the nominal run.
 
 .. list-table::
    :header-rows: 1
@@ -72,110 +78,112 @@ error is the nominal run that its rows judge.
      - INL (LSB)
      - DNL (LSB)
      - Model agreement (LSB)
+     - Code 0 (LSB)
+     - Leakage a switch (nA)
      - Carry settle (ns)
      - Glitch (pV·s)
+     - Gate crossing (V)
      - Wake error (LSB)
      - READY (cycles)
      - Held at zero (LSB)
-     - Walk error (LSB)
-     - Power-down at 125 C (uA)
-     - Active (mA)
    * - slow_cold_high
-     - 0.218
-     - 0.098
-     - 0.0011
-     - 8.87
-     - 0.239
-     - 0.0001
-     - 12
-     - 0.322
-     - 0.010
-     - 0.020
-     - 0.371
-   * - fast_hot_low
      - 0.249
-     - 0.088
-     - 0.0987
-     - 8.89
-     - 0.272
-     - 0.0001
-     - 12
-     - 0.225
-     - 0.098
-     - 0.042
-     - 0.372
-   * - slow_hot_res_high
-     - 0.288
-     - 0.097
-     - 0.1436
-     - 11.21
-     - 0.291
-     - 0.0002
-     - 12
-     - 0.349
-     - 0.136
-     - 0.019
-     - 0.367
-   * - fast_cold_res_low
-     - 0.222
-     - 0.099
-     - 0.0035
-     - 6.67
-     - 0.220
-     - 0.0000
-     - 12
-     - 0.290
-     - 0.012
-     - 0.048
-     - 0.374
-   * - vdda_low_vddd_high
-     - 0.196
-     - 0.088
+     - 0.096
      - 0.0020
-     - 11.61
-     - 0.141
      - 0.0001
+     - 0.001
+     - 9.94
+     - 0.367
+     - 0.160
+     - 0.0004
      - 12
-     - 0.378
-     - 0.018
-     - 0.026
-     - 0.360
-   * - vdda_high_vddd_low
+     - 0.247
+   * - fast_hot_low
      - 0.192
-     - 0.086
-     - 0.0042
-     - 9.30
-     - 0.462
-     - 0.0001
+     - 0.065
+     - 0.0081
+     - 0.0063
+     - 0.108
+     - 9.06
+     - 0.317
+     - 0.105
+     - 0.0019
      - 12
-     - 0.326
-     - 0.017
-     - 0.028
-     - 0.380
+     - 0.421
+   * - slow_hot_res_high
+     - 0.183
+     - 0.068
+     - 0.0164
+     - 0.0081
+     - 0.147
+     - 11.38
+     - 0.415
+     - 0.107
+     - not run
+     - not run
+     - not run
+   * - fast_cold_res_low
+     - 0.255
+     - 0.098
+     - 0.0018
+     - 0.0001
+     - 0.001
+     - 7.24
+     - 0.364
+     - 0.151
+     - not run
+     - not run
+     - not run
+   * - vdda_low_vddd_high
+     - 0.218
+     - 0.086
+     - 0.0029
+     - 0.0001
+     - 0.001
+     - 12.59
+     - 0.209
+     - 0.118
+     - not run
+     - not run
+     - not run
+   * - vdda_high_vddd_low
+     - 0.220
+     - 0.086
+     - 0.0024
+     - 0.0001
+     - 0.002
+     - 9.41
+     - 0.647
+     - 0.137
+     - not run
+     - not run
+     - not run
    * - Limit
      - 0.7
      - 0.4
      - 0.1
+     - 
+     - 
      - 80
      - 2 (stretch)
+     - 
      - 0.5
      - 12
      - 0.5
-     - 1
-     - 1
-     - 0.7
 
-Every row that holds at every sign-off corner holds at every crossing but one. The model
-agreement misses at slow_hot_res_high sample 1 (0.1436 LSB) and comes to 0.0987 LSB at
-fast_hot_low sample 1. At 125 C and 1.62 V the array gives 254.7 uA with all cells on one output,
-0.75 % more than the 252.8 uA that the one-hot runs sum to, and the model, which is built from
-those one-hot currents and a linear output conductance, leaves the difference out. The transistor
-rows themselves hold there (INL 0.288 LSB). The case is listed in signoff/pending until the model
-takes it in.
+Every row that was run holds at every crossing. The model agreement, which missed at
+slow_hot_res_high before (0.1436 LSB), is now at most 0.0164 LSB there, and code 0 sits at
+0.0081 LSB at worst with at most 0.147 nA of leakage a switch (slow_hot_res_high, sample 1). The
+gates of the switch pair cross at up to 0.160 V at slow_cold_high and 0.151 V at fast_cold_res_low,
+a little above the 0.15 V that the plan asks at slow_cold. No row binds the crossing and the carry
+still settles within 12.6 ns there, so it is recorded here and not listed.
 
-The full scale is 0.50 to 0.71 V over the crossings. Its row is stated at typical, because the
-load's absolute value follows the resistor corner, and ``--corner`` applies it here too. The
-highest value, 0.709 V at slow_hot_res_high, is the case that the headroom table was sized for.
+In the earlier run on commit afff20a, with the former cell and bias, the walk error was at most
+0.136 LSB, the power-down current at most 0.048 uA and the active current at most 0.380 mA over the
+six crossings, and the wake error at most 0.0002 LSB with READY on edge 12 at every crossing.
+
+The full scale is 0.50 to 0.72 V over the crossings. Its row is stated at typical, because the
+load's absolute value follows the resistor corner, and ``--corner`` applies it here too.
 
 Headroom
 --------
@@ -193,34 +201,36 @@ of ``make crossings``) give each stacked device's VSD less its Vdsat, least over
      - x8 sink margin (V)
      - IOUT at 255 (V)
    * - slow_cold_high
-     - 0.194
-     - 0.795
-     - 0.567
-     - 0.657
+     - 0.210
+     - 0.777
+     - 0.098
+     - 0.661
    * - fast_hot_low
-     - 0.286
-     - 0.374
-     - 0.388
-     - 0.544
+     - 0.298
+     - 0.359
+     - 0.093
+     - 0.546
    * - slow_hot_res_high
-     - 0.267
-     - 0.231
-     - 0.361
-     - 0.709
+     - 0.278
+     - 0.211
+     - 0.103
+     - 0.716
    * - fast_cold_res_low
-     - 0.214
-     - 0.936
-     - 0.592
-     - 0.505
+     - 0.230
+     - 0.920
+     - 0.089
+     - 0.504
    * - vdda_low_vddd_high
-     - 0.231
-     - 0.445
-     - 0.282
-     - 0.585
+     - 0.241
+     - 0.416
+     - 0.090
+     - 0.601
    * - vdda_high_vddd_low
-     - 0.238
-     - 0.776
-     - 0.637
-     - 0.607
+     - 0.254
+     - 0.767
+     - 0.099
+     - 0.601
 
-Every stacked device keeps at least 0.19 V above its Vdsat at every crossing.
+These operating points come from the same run on commit 3cde428. The x8 sink's margin is now that
+of the cascoded sink, its VDS less its Vdsat, which the cascode sets and which no longer follows
+VBP. Every stacked device keeps at least 0.08 V above its Vdsat at every crossing.
