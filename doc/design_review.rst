@@ -442,9 +442,9 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
      - The model-moving fault moved from the drawn core's configuration, where it reran twelve
        linearity runs, to signoff/posvid.toml on the model_inl row, one nominal run at tt.
        ``.ci/run`` prints each configuration's CPU minutes. The budgets are not met yet: the run
-       on commit 3cde428 took 113.8 and 66.0 CPU minutes against 60 and 25, because the repaired
-       circuit's linearity sweep falls back to gmin stepping at more of its points (listed in
-       signoff/pending as ci_cpu).
+       on commit c40cf58 took 85.1 and 31.6 CPU minutes against 60 and 25, because the repaired
+       circuit's linearity sweep falls back to gmin stepping at most of its points at slow_cold
+       (listed in signoff/pending as ci_cpu).
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code

@@ -139,8 +139,8 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 
 | Row | Worst figure | Where | Status |
 |---|---|---|---|
-| inl | 0.248 LSB | slow_cold, sample 1 | met |
-| dnl | 0.096 LSB | slow_cold, sample 1 | met |
+| inl | 0.295 LSB | slow_cold, sample 2 | met |
+| dnl | 0.098 LSB | slow_cold, sample 3 | met |
 | carry_settle | 10.04 ns | fast_hot, sample 2 | met |
 | wake | 0.0017 LSB | fast_hot, sample 1 | met |
 | ready_cycles | 12 | every corner and sample | met |
@@ -150,11 +150,11 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 | function_typical | 0.0161 LSB | tt | met |
 | function | 0.0225 LSB | fast_hot | met |
 | fullscale | 0.6009 V | tt | met |
-| model_agreement | 0.0077 LSB | fast_hot, sample 1 (model against extracted core) | met |
+| model_agreement | 0.0088 LSB | fast_hot, sample 4 (model against extracted core) | met |
 | model_inl (our own row) | 0.0046 LSB | tt, nominal (model) | met |
 | supply_sensitivity (our own row) | 0.594 %/V | slow_cold (0.324 at tt, 0.219 at fast_hot) | not met, listed in signoff/pending |
 | crossing_slow_hot_inl, crossing_slow_hot_model_agreement (our own rows) | 0.036 LSB, 0.0022 LSB | ss, 1.62 V, 125 C, resistors high, nominal | met |
-| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0296 LSB, 0.0011 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
+| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0295 LSB, 0.0011 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
 | logic_bench, logic_reset | 0 and 0 | RTL and synthesised netlist | met |
 | flow_period, flow_derate | 100 ns, 5 % | routed logic | met |
 | setup_slack_slow, hold_slack_slow | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
@@ -162,15 +162,16 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 | route_violations | 0 | routed logic | met |
 | glitch (stretch) | 0.414 pV·s | fast_hot, sample 2 | met |
 | sfdr (stretch) | 67.4 dBc | tt, model | met |
-| posvid_array inl | 0.248 LSB | slow_cold, sample 1 | met |
+| posvid_array inl | 0.295 LSB | slow_cold, sample 2 | met |
 
 signoff/posvid.toml ends SIGNOFF OPEN, on the supply-sensitivity row alone, which signoff/pending
 lists. Its three planted faults are caught: the IREF clamp gated by the inverted PD in the schematic
 and the drawn bias alike (powerdown_current), two rank-table entries swapped in the logic
 (logic_bench), and the two LSB switch cells wired to each other's cascode in posvid_dac
 (model_inl). In a run of that last fault outside CI (`signoff sim signoff/posvid.toml linearity
---corner tt --samples 0` on a patched copy of commit 3cde428), the transistors' INL at tt moves
-alike with the model's, to 1.0068 LSB against the model's 1.0043 LSB. signoff/posvid_array.toml
+--corner tt --samples 0` on a patched copy of commit 3cde428, whose circuit is that of c40cf58 and
+whose static sweeps still kept the shorted dummies), the transistors' INL at tt moves alike with
+the model's, to 1.0068 LSB against the model's 1.0043 LSB. signoff/posvid_array.toml
 ends SIGNOFF PASS: DRC, LVS and extraction of all four blocks, the INL row on the extracted core,
 and its fault caught, two crossed n_p tracks in the array (by the placement test).
 signoff/posvid10.toml ends SIGNOFF OPEN on its placeholder rows.
@@ -188,15 +189,13 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit 3cde428 on 2026-12-23 with ../shared beside it and an
-empty HOME: green, 2093 s of wall time and 180 CPU minutes with 8 simulations at a time on 8 CPUs,
-which is over both of our aims. signoff/posvid.toml took 113.8 CPU minutes and
-signoff/posvid_array.toml 66.0, against budgets of 60 and 25, and CI's wall time was 35 minutes
-against the aim of 30. For the last 20 minutes a crossing run (`make crossings` with 4 simulations
-at a time) shared the machine, so posvid_array's figures carry some of its load. Most of the rise
-is the linearity sweep, which now takes 3.3 to 3.9 CPU minutes a run at tt and up to 8.8 at
-slow_cold, because more of its points fall back to gmin stepping (all 332 in two fast_hot samples).
-signoff/pending lists this.
+Run: `.ci/run` in a fresh clone of commit c40cf58 on 2026-12-23 with ../shared beside it and an
+empty HOME: green, 1149 s of wall time and 117 CPU minutes with 8 simulations at a time on 8 CPUs.
+signoff/posvid.toml took 85.1 CPU minutes and signoff/posvid_array.toml 31.6, which is over their
+budgets of 60 and 25 (signoff/pending lists it). A linearity run takes 1.2 to 4.4 CPU minutes at
+tt and 5.0 to 6.0 at slow_cold, where 208 to 246 of its 332 points still fall back to gmin stepping
+(design note on the linearity sweep's gmin stepping). The run before it, on commit 3cde428, took
+180 CPU minutes with the shorted dummies still in the static sweeps' netlist.
 
 ## Posvid10
 
