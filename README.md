@@ -194,7 +194,7 @@ empty HOME: green, 1149 s of wall time and 117 CPU minutes with 8 simulations at
 signoff/posvid.toml took 85.1 CPU minutes and signoff/posvid_array.toml 31.6, which is over their
 budgets of 60 and 25 (signoff/pending lists it). A linearity run takes 1.2 to 4.4 CPU minutes at
 tt and 5.0 to 6.0 at slow_cold, where 208 to 246 of its 332 points still fall back to gmin stepping
-(design note on the linearity sweep's gmin stepping). The run before it, on commit 3cde428, took
+(design note on the linearity sweep's gmin stepping). The run before it, of 3cde428, took
 180 CPU minutes with the shorted dummies still in the static sweeps' netlist.
 
 ## Posvid10

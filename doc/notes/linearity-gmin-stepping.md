@@ -126,3 +126,7 @@ we infer but have not proven. A shorted dummy carries no current but its junctio
 0.3 nA at ff and 125 C for the largest, 126 um² on sink_mid, against the sinks' 80 uA), so the
 static sweeps now drop them from their copy of the netlist as they drop the capacitors. On the same
 sample the first 31 codes then took 12 s with no fallback, against 35 s with 31.
+
+In CI on commit c40cf58, with the dummies dropped, the fast_hot runs fell back at 0 to 18 points
+(all 332 before in two samples), tt at 6 to 131 and slow_cold still at 208 to 246, where a run
+takes 5 to 6 CPU minutes. What makes slow_cold fall back is not found yet.
