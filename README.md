@@ -220,8 +220,11 @@ plots` redraws the datasheet's plots from the last signoff run, and `make logic-
 flow` run the logic's benches and its flow outside signoff. `make headroom` prints the operating
 points of the headroom table at tt and slow_cold, `make cpu-times` the CPU time of each bench's
 runs at tt in the last signoff run, and `make layout-picture` redraws the pictures of the four
-blocks. The benches of single blocks in benches/blocks/ are run by hand with ngspice while
-designing.
+blocks. `make bias-supply` runs the bias's block bench of the array current against VDDA and of
+its sink stack's headroom, `make bias-startup` the bias's start-up from zero, and `make
+switch-leak` the off switch's leakage at slow_cold and both hot low-supply crossings, each through
+signoff on the schematic. The other benches of single blocks in benches/blocks/ are run by hand
+with ngspice while designing.
 
 signoff runs as many simulations at once as the machine shows CPUs (`SIGNOFF_JOBS`, default
 `nproc`). A whole-circuit deck takes `vddd` from signoff's corner, so a deck run by hand needs
