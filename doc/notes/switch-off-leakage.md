@@ -49,11 +49,11 @@ and holds there over the whole 100 ns period. The gates cross at 0.085 V or belo
 and the carry settles as before (10.5 ns at tt).
 
 `make switch-leak` runs the committed block bench (benches/blocks/switch_off_leak.spice) on the
-schematic, with the bias block's own hold line:
+schematic, with the bias block's own hold line (run on the tree of commit 68034e8):
 
 | Where | Full scale (V) | Off gate above CS (V) | Leakage a switch (nA) |
 |---|---|---|---|
-| slow_cold | 0.66 | 0.23 | 0.0015 |
+| slow_cold | 0.66 | 0.27 | 0.0014 |
 | ss, 1.62 V, 125 C | 0.72 | 0.36 | 0.127 |
 | ff, 1.62 V, 125 C | 0.56 | 0.58 | 0.116 |
 
