@@ -26,7 +26,8 @@ seven times the cascodes' current density, so the sinks' VDS is a near-PTAT step
 slow_cold, 0.23 V at fast_hot) that grows where VBP does.
 
 `make bias-supply` runs the bias block bench (benches/blocks/bias_supply.spice) on the schematic.
-It holds the array's CS at 0.75 V and sweeps VDDA from 1.62 to 1.98 V in 60 mV steps:
+It holds the array's CS at 0.75 V and sweeps VDDA from 1.62 to 1.98 V in 60 mV steps (run on the
+tree of commit 3cde428):
 
 | Corner | VBP (V) | Sink VDS, Vdsat (V) | Cascode VDS, Vdsat (V) | Endpoint (%/V) | Steepest step (%/V) |
 |---|---|---|---|---|---|
@@ -40,7 +41,7 @@ benches/supply.spice), which takes the larger of the endpoint slope and the stee
 at slow_cold, from 1.62 to 1.68 V, is twice the row's 0.3 %/V. There VBP is only 0.28 V, and a
 passive cascode keeps only 0.11 V of VDS above the sinks. The row stays open in signoff/pending.
 
-`make bias-startup` ramps VDDA from zero with the reference's supply late: before the reference
+`make bias-startup` (same tree) ramps VDDA from zero with the reference's supply late: before the reference
 arrives the array carries at most 6.3 nA, and it reaches 200 uA 0.84 us after the reference, within
 0.15 % of the x8 ratio, at every corner.
 
