@@ -195,7 +195,10 @@ signoff/posvid.toml took 85.1 CPU minutes and signoff/posvid_array.toml 31.6, wh
 budgets of 60 and 25 (signoff/pending lists it). A linearity run takes 1.2 to 4.4 CPU minutes at
 tt and 5.0 to 6.0 at slow_cold, where 208 to 246 of its 332 points still fall back to gmin stepping
 (design note on the linearity sweep's gmin stepping). The run before it, of 3cde428, took
-180 CPU minutes with the shorted dummies still in the static sweeps' netlist.
+180 CPU minutes with the shorted dummies still in the static sweeps' netlist. A second fresh-clone
+run, on ad3c237 (documents changed only), gave the same figures and verdicts in 1313 s and
+131 CPU minutes (88.6 for signoff/posvid.toml, 42.4 for signoff/posvid_array.toml), so the CPU
+time varies by some 10 % from run to run on this machine.
 
 ## Posvid10
 
