@@ -23,6 +23,9 @@ GMIN_FALLBACK = "Starting dynamic gmin stepping"
 # Cell 42 holds rank 1, so at code 255 its IOUTB switch is off with its gate at the driver's high level.
 OFF_GATE, OFF_SOURCE = "v(xdut.xsw42.gb)", "v(xdut.cs42)"
 
+# The one-hot sweep's step in select; the model reads its whole steps alone
+SELECT_STEP = 0.5
+
 # Output characteristic: every cell on IOUT while a sink draws 0 to 225 uA of their current away
 SINK_STOP = 225e-6
 SINK_STEP = 25e-6
@@ -134,11 +137,17 @@ def deck(header, netlist, table, vddd, codes=True):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        "* Warm-started sweeps: in HSPICE mode every point would be a new operating point (benches/warm_start.ng)",
+        "unset ngbehavior",
+        f"source {ROOT}/benches/warm_start.ng",
     ]
     if codes:
         lines += ["dc vcode 0 255 1", f"wrdata linearity.dat v(iout) {OFF_GATE} {OFF_SOURCE}"]
     lines += [
-        f"dc vselect -1 {CELLS - 1} 1",
+        "* The one-hot sweep steps by half a cell: the points between cells, with two drives at mid-level, lead",
+        "* Newton's warm start from one cell to the next (in steps of one cell 50 of 66 points fell back to",
+        "* gmin stepping at slow_cold, in half steps one). Only the whole steps are read.",
+        f"dc vselect -1 {CELLS - 1} {SELECT_STEP:g}",
         *loads,
         f"wrdata onehot.dat v(iout) v(ioutb) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         "alter vcode dc = 255",
@@ -167,10 +176,16 @@ def simulate(folder, text, outputs, name="linearity.sp"):
     return cpu
 
 
+def whole_steps(columns):
+    """The one-hot table's rows at whole values of select, where one cell alone is on IOUT."""
+    keep = [abs(value - round(value)) < 1e-6 for value in columns[model.SELECT]]
+    return {name: [value for value, kept in zip(values, keep) if kept] for name, values in columns.items()}
+
+
 def model_parameters(folder, title):
     """Extract the model's parameters from the one-hot sweep and the output characteristic, and write them."""
-    tables = [waveform.read_table(folder / "onehot.dat", [model.SELECT, model.IOUT, model.IOUTB, model.LOAD_IOUT,
-                                                          model.LOAD_IOUTB]),
+    tables = [whole_steps(waveform.read_table(folder / "onehot.dat", [model.SELECT, model.IOUT, model.IOUTB,
+                                                                      model.LOAD_IOUT, model.LOAD_IOUTB])),
               waveform.read_table(folder / "output.dat", [model.SINK, model.IOUT, model.LOAD_IOUT, model.LOAD_IOUTB])]
     parameters = model.extract(*tables)
     path = folder / "model_parameters.txt"

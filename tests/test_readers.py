@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from posvid.linearity import load_probes, for_static_sweep
+from posvid.linearity import load_probes, for_static_sweep, whole_steps
 from posvid.measure import MeasurementError
 from posvid.rtl_table import CELLS, CODES, PREFIX, TableError, cell_table, parse_table
 from posvid.waveform import read_table
@@ -202,3 +202,8 @@ def test_shorted_dummies_are_dropped_and_other_devices_kept():
         "X5 VBP VBP VBP sky130_fd_pr__res_high_po_1p41 l=9",
         ".ends",
     ]
+
+
+def test_the_one_hot_table_keeps_its_whole_steps():
+    columns = {"v-sweep": [-1.0, -0.5, 0.0, 0.5, 1.0], "v(iout)": [0.0, 0.1, 0.2, 0.3, 0.4]}
+    assert whole_steps(columns) == {"v-sweep": [-1.0, 0.0, 1.0], "v(iout)": [0.0, 0.2, 0.4]}

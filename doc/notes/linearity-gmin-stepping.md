@@ -130,3 +130,40 @@ sample the first 31 codes then took 12 s with no fallback, against 35 s with 31.
 In CI on commit c40cf58, with the dummies dropped, the fast_hot runs fell back at 0 to 18 points
 (all 332 before in two samples), tt at 6 to 131 and slow_cold still at 208 to 246, where a run
 takes 5 to 6 CPU minutes. What makes slow_cold fall back is not found yet.
+
+## The cause: HSPICE mode solves every point afresh
+
+ngspice reads its compatibility flags from the variable ngbehavior each time it reads a file, and
+signoff's start-up file sets `ngbehavior=hsa`, which the kit's models need while they are read. In
+HSPICE mode ngspice's DC sweep does not start a point from the one before: it solves every point as
+a new operating point from its initial junction voltages, with gmin stepping where Newton's method
+fails from there. So the "warm-started" sweep of the notes above was never warm-started, which is
+why fresh operating points fell back at the same places as the sweep, and why raising `itl2` (the
+sweep's own iteration limit) changed nothing. The review's finding that the fallback count followed
+the start-up file (189 points with it, 10 without) has the same cause.
+
+The static sweeps now clear the flags once the netlist is read: their control section unsets
+ngbehavior and sources benches/warm_start.ng, a command file that does nothing else, so that ngspice
+reads its flags again. The models keep the values that were read in HSPICE mode. On slow_cold
+nominal (the run folder of `signoff sim signoff/posvid.toml linearity --corner slow_cold --samples 0`,
+run again by hand with its start-up file), codes 0 to 255 alone:
+
+| Code sweep, slow_cold nominal | Points with gmin stepping | Wall time (s) |
+|---|---|---|
+| HSPICE mode, as before | 136 | 168 |
+| flags cleared, each point from the one before | 15 | 49 |
+
+The two sweeps' levels agree within 0.47 uV (0.0002 LSB) at every code.
+
+With the flags cleared, the one-hot sweep fell back at 50 of its 66 points at slow_cold, where it
+stepped by one cell, because the predictor that starts each point extrapolates the last change (one
+cell off and the next on) into the next point. In half-cell steps, with both drives at mid-level in
+between, it fell back at one of 131 points there, and at none at tt. The bench reads only its whole
+steps. At tt and 125 C the half steps fell back at 71 points in one hand run, against 8 in whole
+steps, but that corner is no sign-off run.
+
+In the whole signoff run of signoff/posvid.toml on the working tree after the change, the linearity
+runs took 24 to 38 CPU seconds at fast_hot (0 or 1 fallback), 50 to 74 at tt (0 to 17) and 99 to
+147 at slow_cold (42 to 83), against 5 to 6 minutes at slow_cold before. The configuration took
+57.2 CPU minutes (budget 60) and signoff/posvid_array.toml 14.5 (budget 25), while the other
+helpers' runs shared the machine. The fallback that remains at slow_cold is in the code sweep.
