@@ -4,12 +4,17 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ANALOG_BENCHES := linearity step wake walk powerdown active supply
 BENCHES := $(ANALOG_BENCHES) spectrum logic flow
-GENERATED := spice/posvid_array.spice spice/posvid_dac.spice
+VARIANTS := posvid posvid10
+DECKS := macro step wake walk powerdown active
+GENERATED := $(foreach v,$(VARIANTS),spice/$(v)_array.spice spice/$(v)_dac.spice) \
+  benches/logic.spice benches/posvid10/logic.spice \
+  $(foreach d,$(DECKS),benches/$(d).spice benches/posvid10/$(d).spice)
 
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
 .PHONY: all packages netlists generated unit sim crossings headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
+.PHONY: posvid10-unit posvid10-split posvid10-bias-wake posvid10-bias-startup
 
 all: cosim netlists layout
 
@@ -20,17 +25,21 @@ include mk/model.mk
 
 netlists: $(GENERATED)
 
-spice/posvid_array.spice: tools/make_array.py
-	$(PYTHON) $<
+spice/%_array.spice: tools/make_array.py
+	$(PYTHON) $< $*
 
-spice/posvid_dac.spice: tools/make_dac.py
-	$(PYTHON) $<
+spice/%_dac.spice: tools/make_dac.py
+	$(PYTHON) $< $*
 
-# committed netlists must equal what their generators write
+# committed netlists and decks must equal what their generators write
 generated:
-	$(PYTHON) tools/make_array.py
-	$(PYTHON) tools/make_dac.py
+	for variant in $(VARIANTS); do \
+	  $(PYTHON) tools/make_array.py $$variant && $(PYTHON) tools/make_dac.py $$variant && \
+	  $(PYTHON) tools/make_logic_harness.py $$variant && $(PYTHON) tools/make_benches.py $$variant || exit 1; \
+	done
 	git diff --exit-code -- $(GENERATED)
+	@untracked="$$(git ls-files --others --exclude-standard -- $(GENERATED))"; \
+	  if [ -n "$$untracked" ]; then echo "generated but not committed: $$untracked"; exit 1; fi
 
 # Python packages that the measurement code and its tests import
 packages:
@@ -82,6 +91,19 @@ switch-leak: all
 	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at full_scale=0.66 --schematic
 	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at temp=125 --schematic
 	signoff sim signoff/posvid.toml switch_leak --corner fast_hot --at vdd=1.62 --at full_scale=0.56 --schematic
+
+# Posvid10's block benches: the unit's spread, the binary split, and the wake bias
+posvid10-unit: all
+	signoff sim signoff/posvid10.toml unit_match --corner tt,slow_cold --samples 2 --schematic
+
+posvid10-split: all
+	signoff sim signoff/posvid10.toml split_match --corner slow_cold --samples 2 --schematic
+
+posvid10-bias-wake: all
+	signoff sim signoff/posvid10.toml bias_wake --corner tt,slow_cold,fast_hot --schematic
+
+posvid10-bias-startup: all
+	signoff sim signoff/posvid10.toml bias_startup --corner tt,slow_cold,fast_hot --schematic
 
 # every configuration, each to its verdict, before the loop reports
 # GNU time writes each configuration's CPU time (user and system seconds) to build/cpu/NAME.txt.

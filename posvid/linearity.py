@@ -1,7 +1,8 @@
-"""Static linearity of the transistor-level DAC and of its model: one ngspice session, all 256 codes in one
+"""Static linearity of the transistor-level DAC and of its model: one ngspice session, every code in one
 warm-started sweep, then every cell alone for the model's parameters.
 
-Run by signoff as a command bench, from the project's root, with the SIGNOFF_* variables set.
+Run by signoff as a command bench, from the project's root, with the SIGNOFF_* variables set:
+python3 -m posvid.linearity [VARIANT]. Posvid10 has no model yet, so its run stops after the code sweep.
 """
 
 import os
@@ -11,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import measure, model, rtl_table, waveform
+from . import measure, model, rtl_table, variant as variants, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = 65
@@ -20,8 +21,12 @@ FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too 
 # ngspice's note at each point where Newton's method fails and gmin stepping takes over
 GMIN_FALLBACK = "Starting dynamic gmin stepping"
 
-# Cell 42 holds rank 1, so at code 255 its IOUTB switch is off with its gate at the driver's high level.
-OFF_GATE, OFF_SOURCE = "v(xdut.xsw42.gb)", "v(xdut.cs42)"
+
+
+def off_probes(variant):
+    """The cell of rank 1: at full scale its IOUTB switch is off with its gate at the driver's high level."""
+    return f"v(xdut.xsw{variant.first_cell}.gb)", f"v(xdut.cs{variant.first_cell})"
+
 
 # The one-hot sweep's step in select; the model reads its whole steps alone
 SELECT_STEP = 0.5
@@ -66,16 +71,17 @@ def load_probes(netlist):
     return found
 
 
-def drive(cell, table, level):
+def drive(cell, table, level, cells=CELLS):
     """A behavioural source that gives the cell's drive at each code of the swept code voltage, and turns the
     cell on alone where the select voltage equals its index (select rests at -1, code at 0)."""
+    codes = len(table)
     points = [(-1.0, table[0][cell])]
-    for code in range(1, 256):
+    for code in range(1, codes):
         if table[code][cell] != table[code - 1][cell]:
             points += [(code - 0.51, table[code - 1][cell]), (code - 0.49, table[code][cell])]
-    points.append((256.0, table[255][cell]))
+    points.append((float(codes), table[codes - 1][cell]))
     pairs = ", ".join(f"{x:g}, {level * bit:g}" for x, bit in points)
-    alone = [(-2, 0), (cell - 0.51, 0), (cell - 0.49, 1), (cell + 0.49, 1), (cell + 0.51, 0), (CELLS + 1, 0)]
+    alone = [(-2, 0), (cell - 0.51, 0), (cell - 0.49, 1), (cell + 0.49, 1), (cell + 0.51, 0), (cells + 1, 0)]
     bump = ", ".join(f"{x:g}, {level * bit:g}" for x, bit in alone)
     return f"bd{cell} d{cell} 0 v = pwl(v(code), {pairs}) + pwl(v(select), {bump})"
 
@@ -107,33 +113,39 @@ def dc_netlist(folder, netlist):
     return path
 
 
-def deck(header, netlist, table, vddd, codes=True):
+def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
     """The code sweep (unless codes is False), then the one-hot sweep and the output characteristic of the model's
-    parameters."""
-    probes = load_probes(Path(netlist).read_text())
+    parameters (Posvid only)."""
+    with_model = variant is variants.POSVID
+    probes = load_probes(Path(netlist).read_text()) if with_model else {}
     saved = " ".join(probe for probe, _ in probes.values())
     loads = [f"let {column} = {sign} * {probe}" for column, (probe, sign) in probes.items()]
+    off_gate, off_source = off_probes(variant)
+    drives = len(table[0])
     lines = [
-        "* Posvid static linearity" if codes else "* Posvid one-hot cell currents",
+        f"* {variant.title} static linearity" if codes else f"* {variant.title} one-hot cell currents",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/benches/macro.spice"',
+        f'.include "{ROOT}/{variant.benches}/macro.spice"',
         "",
         "* At the default reltol of 1e-3 Newton's method stopped up to 0.47 LSB from the solution at single codes.",
         "* At 1e-4 every level agrees with a run at 1e-5 within 0.003 LSB.",
         ".option reltol=1e-4",
+        "* A point whose warm start fails goes straight to gmin stepping. A fresh Newton start from the junctions'",
+        "* initial voltages rarely converged there, and skipping it cut the code sweep's CPU by a quarter at slow_cold.",
+        ".option noopiter",
         "",
         "* power-down released and READY high, code and one-hot select as swept voltages",
         "vpd pd 0 0",
         f"vready ready 0 {vddd:g}",
         "vcode code 0 0",
         "vselect select 0 -1",
-        *(drive(cell, table, vddd) for cell in range(CELLS)),
+        *(drive(cell, table, vddd, drives) for cell in range(drives)),
         "",
         "* sink on IOUT for the output characteristic, zero until then",
         "isink iout 0 0",
         "",
-        f".save v(iout) v(ioutb) {OFF_GATE} {OFF_SOURCE} {saved}",
+        f".save v(iout) v(ioutb) {off_gate} {off_source} {saved}".rstrip(),
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -142,7 +154,9 @@ def deck(header, netlist, table, vddd, codes=True):
         f"source {ROOT}/benches/warm_start.ng",
     ]
     if codes:
-        lines += ["dc vcode 0 255 1", f"wrdata linearity.dat v(iout) {OFF_GATE} {OFF_SOURCE}"]
+        lines += [f"dc vcode 0 {len(table) - 1} 1", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
+    if not with_model:
+        return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [
         "* The one-hot sweep steps by half a cell: the points between cells, with two drives at mid-level, lead",
         "* Newton's warm start from one cell to the next (in steps of one cell 50 of 66 points fell back to",
@@ -193,26 +207,28 @@ def model_parameters(folder, title):
     return path, parameters
 
 
-def main():
+def main(variant):
     folder = Path(os.environ["SIGNOFF_DIR"])
-    table = rtl_table.cell_table(ROOT)
+    table = rtl_table.cell_table(ROOT, variant=variant.name)
     try:
         # The extracted blocks' capacitors only slow the sweep down: without them ngspice took 40 % less CPU
         # for the same levels (within 0.0005 LSB, tt sample 1). The shorted dummies carry no current but
         # their junctions', yet with them Newton's warm start failed at every point of a sweep that
         # changed nothing (design note on the linearity sweep's gmin stepping).
         netlist = dc_netlist(folder, os.environ["SIGNOFF_NETLIST"])
-        text = deck(os.environ["SIGNOFF_HEADER"], netlist, table, float(os.environ["SIGNOFF_VDDD"]))
+        text = deck(os.environ["SIGNOFF_HEADER"], netlist, table, float(os.environ["SIGNOFF_VDDD"]), variant=variant)
     except measure.MeasurementError as error:
         sys.exit(f"linearity: {error}")
-    cpu = simulate(folder, text, ["linearity.dat", "onehot.dat", "output.dat"])
+    outputs = ["linearity.dat", "onehot.dat", "output.dat"] if variant is variants.POSVID else ["linearity.dat"]
+    cpu = simulate(folder, text, outputs)
 
-    data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)", OFF_GATE, OFF_SOURCE])
-    levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]))
+    off_gate, off_source = off_probes(variant)
+    data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)", off_gate, off_source])
+    levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]), len(table))
     result = measure.linearity(levels)
     # At code 0 every cell's off switch leaks into IOUT, which is otherwise held at zero.
     zero_lsb = levels[0] / result["lsb"]
-    off_gate_margin = data[OFF_GATE][-1] - data[OFF_SOURCE][-1]
+    off_gate_margin = data[off_gate][-1] - data[off_source][-1]
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_code = {result['inl_code']}")
@@ -223,6 +239,8 @@ def main():
     print(f"off_gate_margin_v = {off_gate_margin:.4f}")
     print(f"ngspice_cpu_s = {cpu:.1f}")
     print(f"gmin_fallbacks = {(folder / 'ngspice.log').read_text().count(GMIN_FALLBACK)}")
+    if variant is not variants.POSVID:
+        return
 
     # model from the same sample's cells, graded and symmetrical terms off
     title = f"{os.environ.get('SIGNOFF_CORNER', 'corner not set')}, seed {os.environ.get('SIGNOFF_SEED', 'not set')}"
@@ -240,4 +258,6 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) > 2 or sys.argv[1:] and sys.argv[1] not in variants.VARIANTS:
+        sys.exit(f"usage: python3 -m posvid.linearity [{'|'.join(variants.VARIANTS)}]")
+    main(variants.named(sys.argv[1] if len(sys.argv) == 2 else "posvid"))

@@ -1,7 +1,8 @@
 """Logic bench of posvid_logic, with the reset test and the PD-release sweep.
 
 Run by signoff as a command bench from the project's root, in $SIGNOFF_DIR (else build/logic/bench,
-or --work).
+or --work). With --variant posvid10 it runs the self-checking bench and the reset test on
+posvid10_logic's RTL alone.
 """
 
 import argparse
@@ -12,12 +13,14 @@ import subprocess
 import sys
 from pathlib import Path
 
+from .rtl_table import VARIANTS
+
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "posvid_logic.sv"
+RTL = ROOT / VARIANTS["posvid"].rtl
 BENCHES = ROOT / "benches" / "logic"
 FLOW_SCRIPT = ROOT / "flow" / "run.sh"
 WAKE_EDGES = 12
-OUTPUT_BITS = 66
+OUTPUT_BITS = VARIANTS["posvid"].cells + 1
 
 # PD is swept 3 ns either side of the edge in 50 ps steps. The synthesised netlist has no buffer
 # tree on PD, so its window reaches about 2.2 ns before the edge at the slow corner.
@@ -93,12 +96,12 @@ def parse_figures(text, prefix, names):
     return figures
 
 
-def parse_unknown_mask(text):
+def parse_unknown_mask(text, bits=OUTPUT_BITS):
     """Output bits that the reset test found unknown, as a set of indices of {cells, ready}."""
     masks = [body.split()[-1] for body in bench_lines(text, "logic_reset") if body.startswith("unknown_mask ")]
-    if len(masks) != 1 or not re.fullmatch(r"[01]{%d}" % OUTPUT_BITS, masks[0]):
-        raise BenchError("logic_reset: no unknown_mask line of %d bits" % OUTPUT_BITS)
-    return {OUTPUT_BITS - 1 - index for index, bit in enumerate(masks[0]) if bit == "1"}
+    if len(masks) != 1 or not re.fullmatch(r"[01]{%d}" % bits, masks[0]):
+        raise BenchError("logic_reset: no unknown_mask line of %d bits" % bits)
+    return {bits - 1 - index for index, bit in enumerate(masks[0]) if bit == "1"}
 
 
 def parse_sweep(text):
@@ -196,20 +199,23 @@ def describe_sweep(results, netlist_name):
               f"{result['edges_max']}, edge 13 for {where}, {result['misses']} misses")
 
 
-def self_check(folder):
+def self_check(folder, variant="posvid"):
     """The self-checking testbench in Verilator and in Icarus: {simulator: figures}."""
-    sources = [BENCHES / "logic_bench.sv", RTL]
+    chosen = VARIANTS[variant]
+    sources = [BENCHES / "logic_bench.sv", *(ROOT / name for name in chosen.sources)]
     results = {}
 
     # The bench's delays are never zero; --no-sched-zero-delay says so to Verilator
     verilator = folder / "verilator"
     run(["verilator", "--binary", "--timing", "--no-sched-zero-delay", "-j", "2", "--top-module",
-         "logic_bench", "-Mdir", verilator / "obj", *sources], verilator, "build.log")
+         "logic_bench", *chosen.sv_options("logic_bench", "verilator"), "-Mdir", verilator / "obj", *sources],
+        verilator, "build.log")
     output = run([verilator / "obj" / "Vlogic_bench"], verilator, "run.log")
     results["verilator"] = parse_figures(output, "logic_bench", ["checks", "failures"])
 
     icarus = folder / "icarus"
-    run(["iverilog", "-g2012", "-o", "logic_bench.vvp", *sources], icarus, "build.log")
+    run(["iverilog", "-g2012", *chosen.sv_options("logic_bench"), "-o", "logic_bench.vvp", *sources], icarus,
+        "build.log")
     output = run(["vvp", "-n", "logic_bench.vvp"], icarus, "run.log")
     results["icarus"] = parse_figures(output, "logic_bench", ["checks", "failures"])
 
@@ -219,17 +225,18 @@ def self_check(folder):
     return results
 
 
-def reset_test(folder, sources):
+def reset_test(folder, sources, variant="posvid"):
     """Unknown output bits with PD high from power-up, and with PD low (the forbidden case)."""
-    run(["iverilog", "-g2012", SKIP_BROKEN_CELL, "-o", "logic_reset.vvp", BENCHES / "logic_reset.sv",
-         *sources], folder, "build.log")
+    chosen = VARIANTS[variant]
+    run(["iverilog", "-g2012", SKIP_BROKEN_CELL, *chosen.sv_options("logic_reset"), "-o", "logic_reset.vvp",
+         BENCHES / "logic_reset.sv", *sources], folder, "build.log")
     unknown = {}
     for case, arguments in (("pd_high", []), ("pd_low", ["+pd_low"])):
         output = run(["vvp", "-n", "logic_reset.vvp", *arguments], folder, f"{case}.log")
         figures = parse_figures(output, "logic_reset", ["checks"])
         if figures["checks"] == 0:
             raise BenchError(f"logic_reset {case} made no checks")
-        unknown[case] = parse_unknown_mask(output)
+        unknown[case] = parse_unknown_mask(output, chosen.cells + 1)
     return unknown
 
 
@@ -244,31 +251,36 @@ def synthesise(folder):
     return netlist, {corner: results / f"1_synth_{corner}.sdf" for corner in SWEEP_CORNERS}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--work", type=Path, help="work folder, in place of $SIGNOFF_DIR")
-    arguments = parser.parse_args(argv)
-    folder = arguments.work or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
-    folder = folder.resolve()
+def rtl_only(folder, variant):
+    """Figures of the self-checking bench and the reset test on a variant's RTL, which is all that
+    variant's bench runs; the synthesised netlist and its PD sweep are left out."""
+    checks = self_check(folder, variant)
+    unknown = reset_test(folder / "reset_rtl", [ROOT / name for name in VARIANTS[variant].sources], variant)
+    print(f"# {variant}: RTL only, no synthesised netlist and no PD sweep were run")
+    return [
+        ("failures", sum(figures["failures"] for figures in checks.values())),
+        ("failures_verilator", checks["verilator"]["failures"]),
+        ("failures_icarus", checks["icarus"]["failures"]),
+        ("checks", checks["verilator"]["checks"]),
+        ("reset_unknowns", len(unknown["pd_high"])),
+        ("reset_unknowns_rtl", len(unknown["pd_high"])),
+        ("reset_unknowns_pd_low", len(unknown["pd_low"])),
+        ("reset_unknowns_pd_low_rtl", len(unknown["pd_low"])),
+    ]
 
-    # start each part from an empty folder, so that nothing of an earlier run is read
-    parts = ("verilator", "icarus", "synth", "reset_rtl", "reset_netlist", "sweep")
-    for part in parts:
-        shutil.rmtree(folder / part, ignore_errors=True)
 
-    try:
-        checks = self_check(folder)
-        netlist, sdf_files = synthesise(folder / "synth")
-        rtl_unknown = reset_test(folder / "reset_rtl", [RTL])
-        netlist_unknown = reset_test(folder / "reset_netlist", [netlist, *cell_models()])
-        sweep = wake_sweep(folder / "sweep", netlist, sdf_files)
-    except BenchError as error:
-        print(f"logic bench: {error}", file=sys.stderr)
-        return 1
+def whole(folder):
+    """Figures of the self-checking bench, the reset test and the PD sweep of Posvid's logic."""
+    checks = self_check(folder)
+    netlist, sdf_files = synthesise(folder / "synth")
+    rtl_unknown = reset_test(folder / "reset_rtl", [RTL])
+    netlist_unknown = reset_test(folder / "reset_netlist", [netlist, *cell_models()])
+    sweep = wake_sweep(folder / "sweep", netlist, sdf_files)
 
     sweep_misses = sum(result["misses"] for result in sweep.values())
     failures = sum(figures["failures"] for figures in checks.values()) + sweep_misses
-    figures = [
+    describe_sweep(sweep, "synthesised")
+    return [
         ("failures", failures),
         ("failures_verilator", checks["verilator"]["failures"]),
         ("failures_icarus", checks["icarus"]["failures"]),
@@ -282,7 +294,30 @@ def main(argv=None):
         ("reset_unknowns_pd_low_rtl", len(rtl_unknown["pd_low"])),
         ("reset_unknowns_pd_low_netlist", len(netlist_unknown["pd_low"])),
     ]
-    describe_sweep(sweep, "synthesised")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--work", type=Path, help="work folder, in place of $SIGNOFF_DIR")
+    parser.add_argument("--variant", choices=sorted(VARIANTS), default="posvid")
+    arguments = parser.parse_args(argv)
+    folder = arguments.work or Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic" / "bench"))
+    folder = folder.resolve()
+
+    # start each part from an empty folder, so that nothing of an earlier run is read
+    parts = ("verilator", "icarus", "synth", "reset_rtl", "reset_netlist", "sweep")
+    for part in parts:
+        shutil.rmtree(folder / part, ignore_errors=True)
+
+    try:
+        if arguments.variant == "posvid":
+            figures = whole(folder)
+        else:
+            figures = rtl_only(folder, arguments.variant)
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
     print("# reset_unknowns_pd_low: PD low from power-up, which the pin table forbids; not a failure")
     for name, value in figures:
         print(f"{name} = {value}")

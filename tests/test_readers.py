@@ -207,3 +207,11 @@ def test_shorted_dummies_are_dropped_and_other_devices_kept():
 def test_the_one_hot_table_keeps_its_whole_steps():
     columns = {"v-sweep": [-1.0, -0.5, 0.0, 0.5, 1.0], "v(iout)": [0.0, 0.1, 0.2, 0.3, 0.4]}
     assert whole_steps(columns) == {"v-sweep": [-1.0, 0.0, 1.0], "v(iout)": [0.0, 0.2, 0.4]}
+
+
+def test_posvid10_dump_parses_and_rejects_posvid_lines():
+    rows = [[(code >> (cell % 10)) & 1 for cell in range(130)] for code in range(1024)]
+    text = dump_text(rows)
+    assert parse_table(text, variant="posvid10") == rows
+    with pytest.raises(TableError, match="garbled"):
+        parse_table(dump_text(binary_rows()), variant="posvid10")

@@ -1,20 +1,31 @@
-// Self-checking testbench of posvid_logic, for Verilator and Icarus (posvid/logic_bench.py)
+// Self-checking testbench of the logic, for Verilator and Icarus (posvid/logic_bench.py)
+// The variant comes from the compile options of posvid/rtl_table.py: LOGIC names its module,
+// and the parameters give its widths.
 
 `timescale 1ns / 1ps
 
-module logic_bench;
+module logic_bench #(
+  parameter int CODE_BITS = 8,
+  parameter int BINARY_BITS = 2
+);
 
   localparam int WAKE_EDGES = 12;
   localparam int RANDOM_CYCLES = 4000;
   localparam int REPORTED_FAILURES = 20;
 
-  logic        clk = 1'b0;
-  logic        pd = 1'b1;
-  logic [7:0]  code = '0;
-  logic        ready;
-  logic [64:0] cells;
+  localparam int CODES = 2 ** CODE_BITS;
+  localparam int POSITIONS = 2 ** (CODE_BITS - BINARY_BITS);
+  localparam int COLUMNS = POSITIONS / 8;
+  localparam int UNARY = POSITIONS - 1;
+  localparam int CELLS = UNARY + BINARY_BITS;
 
-  posvid_logic dut (
+  logic                 clk = 1'b0;
+  logic                 pd = 1'b1;
+  logic [CODE_BITS-1:0] code = '0;
+  logic                 ready;
+  logic [CELLS-1:0]     cells;
+
+  `LOGIC dut (
     .clk   (clk),
     .pd    (pd),
     .code  (code),
@@ -44,36 +55,41 @@ module logic_bench;
   endfunction
 
   // Reference rank table
-  // Rows fill in the order 5, 6, 2, 1, 4, 7, 3, 0, eight ranks a row group. The left half of
-  // the row takes ranks 8j + (6, 2, 1, 5) by column, from the centre outwards, and the cell
-  // mirrored through the array centre takes the same rank plus two.
+  // Rows fill in the order 5, 6, 2, 1, 4, 7, 3, 0, COLUMNS ranks a row group. In the left half
+  // of the row, ranks COLUMNS j + 1, 5, 9, ... run from the half's middle towards the array
+  // centre and ranks COLUMNS j + 2, 6, 10, ... from its middle outwards, which for 8 columns
+  // gives 8j + (6, 2, 1, 5). The cell mirrored through the array centre takes the same rank
+  // plus two.
   int row_order [8] = '{5, 6, 2, 1, 4, 7, 3, 0};
-  int half_ranks [4] = '{6, 2, 1, 5};
-  int rank [64];
+  int rank [POSITIONS];
+
+  function automatic int half_rank(input int column);
+    if (column >= COLUMNS / 4) return 4 * (column - COLUMNS / 4) + 1;
+    return 4 * (COLUMNS / 4 - 1 - column) + 2;
+  endfunction
 
   initial begin
     for (int j = 0; j < 8; j++)
-      for (int c = 0; c < 4; c++) begin
-        rank[8 * row_order[j] + c] = 8 * j + half_ranks[c];
-        rank[8 * (7 - row_order[j]) + 7 - c] = 8 * j + half_ranks[c] + 2;
+      for (int c = 0; c < COLUMNS / 2; c++) begin
+        rank[COLUMNS * row_order[j] + c] = COLUMNS * j + half_rank(c);
+        rank[COLUMNS * (7 - row_order[j]) + COLUMNS - 1 - c] = COLUMNS * j + half_rank(c) + 2;
       end
   end
 
-  function automatic logic [64:0] pattern(input logic [7:0] value);
-    logic [64:0] result;
-    for (int p = 0; p < 63; p++) result[p] = rank[p] <= int'(value[7:2]);
-    result[63] = value[0];
-    result[64] = value[1];
+  function automatic logic [CELLS-1:0] pattern(input logic [CODE_BITS-1:0] value);
+    logic [CELLS-1:0] result;
+    for (int p = 0; p < UNARY; p++) result[p] = rank[p] <= int'(value[CODE_BITS-1:BINARY_BITS]);
+    for (int bit_index = 0; bit_index < BINARY_BITS; bit_index++) result[UNARY + bit_index] = value[bit_index];
     return result;
   endfunction
 
   // Reference sequencer
   // Edges are counted from the PD fall; from the WAKE_EDGES-th one on, READY is high and the
   // cells show the code taken on the edge before.
-  int          edges = 0;
-  logic [7:0]  code_before = '0;
-  logic        expected_ready = 1'b0;
-  logic [64:0] expected_cells = '0;
+  int                   edges = 0;
+  logic [CODE_BITS-1:0] code_before = '0;
+  logic                 expected_ready = 1'b0;
+  logic [CELLS-1:0]     expected_cells = '0;
 
   always @(posedge pd) begin
     edges = 0;
@@ -107,13 +123,13 @@ module logic_bench;
   always @(posedge pd) #1 compare("PD rising");
 
   // Unary cells never turn off while the code rises
-  logic        rising = 1'b0;
-  logic [62:0] unary_before = '0;
+  logic             rising = 1'b0;
+  logic [UNARY-1:0] unary_before = '0;
 
   always @(posedge clk) #2 begin
-    if (rising && (unary_before & ~cells[62:0]) != '0)
-      fail($sformatf("unary cells %h turned off as the code rose", unary_before & ~cells[62:0]));
-    unary_before = cells[62:0];
+    if (rising && (unary_before & ~cells[UNARY-1:0]) != '0)
+      fail($sformatf("unary cells %h turned off as the code rose", unary_before & ~cells[UNARY-1:0]));
+    unary_before = cells[UNARY-1:0];
   end
 
   // Stimulus, always at least 3 ns from a clock edge
@@ -153,32 +169,32 @@ module logic_bench;
   initial begin
     int count;
 
-    // reference table: a permutation of 1 to 64 with 64 at the LSB position (7,7)
+    // reference table: a permutation with its last rank at the binary position, bottom right
     #1;
-    for (int r = 1; r <= 64; r++) begin
+    for (int r = 1; r <= POSITIONS; r++) begin
       count = 0;
-      for (int p = 0; p < 64; p++) if (rank[p] == r) count++;
+      for (int p = 0; p < POSITIONS; p++) if (rank[p] == r) count++;
       if (count != 1) fail($sformatf("reference rank %0d held by %0d cells", r, count));
     end
-    if (rank[63] != 64) fail("reference rank 64 not at (7,7)");
+    if (rank[UNARY] != POSITIONS) fail("reference's last rank not at the binary position");
 
     // wake with full scale held
     repeat (3) @(posedge clk);
-    code = 8'd255;
+    code = '1;
     release_pd();
     repeat (WAKE_EDGES + 4) @(posedge clk);
 
     // every code, rising and then falling, one a cycle
-    @(negedge clk) code = 8'd0;
+    @(negedge clk) code = '0;
     repeat (2) @(posedge clk);
     #3 rising = 1'b1;
-    for (int value = 1; value < 256; value++) begin
-      @(negedge clk) code = 8'(value);
+    for (int value = 1; value < CODES; value++) begin
+      @(negedge clk) code = CODE_BITS'(value);
     end
     repeat (2) @(posedge clk);
     #3 rising = 1'b0;
-    for (int value = 255; value >= 0; value--) begin
-      @(negedge clk) code = 8'(value);
+    for (int value = CODES - 1; value >= 0; value--) begin
+      @(negedge clk) code = CODE_BITS'(value);
     end
 
     // PD raised after every count of edges, with the code stream running
@@ -187,7 +203,7 @@ module logic_bench;
       repeat (2) @(posedge clk);
       release_pd();
       repeat (count_at_pd) begin
-        @(negedge clk) code = 8'(draw(256));
+        @(negedge clk) code = CODE_BITS'(draw(CODES));
       end
     end
     assert_pd();
@@ -197,7 +213,7 @@ module logic_bench;
     for (int cycle = 0; cycle < RANDOM_CYCLES; cycle++) begin
       if (draw(40) == 0) pd_pulse();
       else after_edge(3 + draw(94));
-      code = 8'(draw(256));
+      code = CODE_BITS'(draw(CODES));
     end
 
     repeat (2) @(posedge clk);

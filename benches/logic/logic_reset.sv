@@ -1,18 +1,25 @@
-// Reset test of posvid_logic from an unknown state, for Icarus (posvid/logic_bench.py)
+// Reset test of the logic from an unknown state, for Icarus (posvid/logic_bench.py)
 // With +pd_low the run starts with PD low instead, the case that the pin table forbids.
+// The variant comes from the compile options of posvid/rtl_table.py: LOGIC names its module,
+// and the parameters give its widths.
 
 `timescale 1ns / 1ps
 
-module logic_reset;
+module logic_reset #(
+  parameter int CODE_BITS = 8,
+  parameter int BINARY_BITS = 2
+);
 
-  logic        clk;
-  logic        pd;
-  logic [7:0]  code;
-  logic        clock_on = 1'b0;
-  wire         ready;
-  wire  [64:0] cells;
+  localparam int CELLS = 2 ** (CODE_BITS - BINARY_BITS) - 1 + BINARY_BITS;
 
-  posvid_logic dut (
+  logic                 clk;
+  logic                 pd;
+  logic [CODE_BITS-1:0] code;
+  logic                 clock_on = 1'b0;
+  wire                  ready;
+  wire  [CELLS-1:0]     cells;
+
+  `LOGIC dut (
     .clk   (clk),
     .pd    (pd),
     .code  (code),
@@ -23,22 +30,22 @@ module logic_reset;
   always #50 if (clock_on) clk = ~clk;
 
   // Output bits found unknown at any check, {cells, ready}
-  logic [65:0] unknown = '0;
-  int          checks = 0;
+  logic [CELLS:0] unknown = '0;
+  int             checks = 0;
 
   task automatic check;
     checks++;
-    for (int i = 0; i < 65; i++) if ($isunknown(cells[i])) unknown[i + 1] = 1'b1;
+    for (int i = 0; i < CELLS; i++) if ($isunknown(cells[i])) unknown[i + 1] = 1'b1;
     if ($isunknown(ready)) unknown[0] = 1'b1;
   endtask
 
   logic [31:0] state = 32'h7f4a7c15;
 
-  function automatic logic [7:0] draw;
+  function automatic logic [CODE_BITS-1:0] draw;
     state ^= state << 13;
     state ^= state >> 17;
     state ^= state << 5;
-    return state[7:0];
+    return state[CODE_BITS-1:0];
   endfunction
 
   initial begin
@@ -46,7 +53,7 @@ module logic_reset;
       // supplies ramp with everything unknown, then PD comes up before the clock runs
       clk = 1'bx;
       pd = 1'bx;
-      code = 8'bx;
+      code = 'x;
       #20 pd = 1'b1;
       #5 check();
       clk = 1'b0;

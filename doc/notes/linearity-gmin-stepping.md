@@ -167,3 +167,17 @@ runs took 24 to 38 CPU seconds at fast_hot (0 or 1 fallback), 50 to 74 at tt (0 
 147 at slow_cold (42 to 83), against 5 to 6 minutes at slow_cold before. The configuration took
 57.2 CPU minutes (budget 60) and signoff/posvid_array.toml 14.5 (budget 25), while the other
 helpers' runs shared the machine. The fallback that remains at slow_cold is in the code sweep.
+
+A point whose warm start fails falls back to ngspice's whole operating-point ladder, which first
+tries Newton's method afresh from the junctions' initial voltages and only then steps gmin. On the
+same slow_cold codes, with CPU time from GNU time and one run at a time of each variant:
+
+| Code sweep, flags cleared | Points with gmin stepping | CPU (s) |
+|---|---|---|
+| as above | 15 | 47.3 |
+| `.option noopiter` (no fresh Newton start) | 27 | 35.9 |
+| `.option itl2=200` | 13 | 44.3 |
+| `noopiter` and `itl2=200` | 22 | 52.8 |
+
+The levels with `noopiter` agree with the HSPICE-mode sweep within 0.0002 LSB, so the static
+sweeps now set it.

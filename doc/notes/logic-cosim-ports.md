@@ -21,6 +21,19 @@ Alogic [dcode7 dcode6 dcode5 dcode4 dcode3 dcode2 dcode1 dcode0 dpd dclk]
 .model posvid_logic_model d_cosim(simulation="../../cosim/posvid_logic_cosim.so")
 ```
 
+Posvid10's wrapper works the same way with one 12-bit input and five outputs, since {cells, ready} is 131 bits there.
+
+| Port | Bits | Contents |
+|---|---|---|
+| in | 12 | {code[9:0], pd, clk} |
+| out4 | 27 | cell[129:103] |
+| out3 | 26 | cell[102:77] |
+| out2 | 26 | cell[76:51] |
+| out1 | 26 | cell[50:25] |
+| out0 | 26 | {cell[24:0], ready} |
+
+Both harness decks (benches/logic.spice and benches/posvid10/logic.spice) are written by tools/make_logic_harness.py from the variant's widths, so the node lists follow the same rule.
+
 The library path is opened relative to the folder ngspice runs in (build/work/logic/ in the example), and then relative to ngspice's own library folder.
 
 The shim keeps its previous output values in static storage, so two d_cosim instances loading the same library would share them. A deck must hold one instance of the logic.
