@@ -61,15 +61,13 @@ Results
 -------
 
 Run: ``make crossings`` on the tree of commit 3cde428 on 2026-12-23, with the repaired switch cell
-and the cascoded bias, stopped after its linearity and step benches and two of the six wake runs to
-free the machine for CI. The linearity bench ran in full with signoff's command line of ``make
-crossings``; step and wake ran as ``signoff sim crossings/crossings.toml step wake ... --samples 2``
-into build/signoff/crossings_tr. The walk, powerdown, active and supply benches and the wake at the
-other four crossings were not run on this circuit, and their figures of the run on commit afff20a
-(below the table) are of the former switch cell and bias. Every figure comes from the whole core
-extracted (capacitance only), with the routes between the blocks estimated from the floorplan, and
-the logic through d_cosim. Each cell is the worst over the two samples; the model agreement also
-takes the nominal run.
+and the cascoded bias, for the linearity and step benches and the wake at two crossings; the other
+benches ran on 2026-12-23 on the tree of commit 862d9f2, whose circuit is the same, as ``signoff sim
+crossings/crossings.toml BENCH --corner`` (the six crossings) ``--samples 2`` for BENCH = wake,
+walk, powerdown, active and supply. Every figure comes from the whole core extracted (capacitance
+only), with the routes between the blocks estimated from the floorplan, and the logic through
+d_cosim. Each cell is the worst over the two samples; the model agreement, the walk and the supply
+sensitivity also take the nominal run.
 
 .. list-table::
    :header-rows: 1
@@ -119,9 +117,9 @@ takes the nominal run.
      - 11.38
      - 0.415
      - 0.107
-     - not run
-     - not run
-     - not run
+     - 0.0047
+     - 12
+     - 0.859
    * - fast_cold_res_low
      - 0.255
      - 0.098
@@ -131,9 +129,9 @@ takes the nominal run.
      - 7.24
      - 0.364
      - 0.151
-     - not run
-     - not run
-     - not run
+     - 0.0002
+     - 12
+     - 0.219
    * - vdda_low_vddd_high
      - 0.218
      - 0.086
@@ -143,9 +141,9 @@ takes the nominal run.
      - 12.59
      - 0.209
      - 0.118
-     - not run
-     - not run
-     - not run
+     - 0.0011
+     - 12
+     - 0.386
    * - vdda_high_vddd_low
      - 0.220
      - 0.086
@@ -155,9 +153,9 @@ takes the nominal run.
      - 9.41
      - 0.647
      - 0.137
-     - not run
-     - not run
-     - not run
+     - 0.0011
+     - 12
+     - 0.260
    * - Limit
      - 0.7
      - 0.4
@@ -171,16 +169,78 @@ takes the nominal run.
      - 12
      - 0.5
 
-Every row that was run holds at every crossing. The model agreement, which missed at
-slow_hot_res_high before (0.1436 LSB), is now at most 0.0164 LSB there, and code 0 sits at
-0.0081 LSB at worst with at most 0.147 nA of leakage a switch (slow_hot_res_high, sample 1). The
-gates of the switch pair cross at up to 0.160 V at slow_cold_high and 0.151 V at fast_cold_res_low,
-a little above the 0.15 V that the plan asks at slow_cold. No row binds the crossing and the carry
-still settles within 12.6 ns there, so it is recorded here and not listed.
+Every row holds at every crossing but one of our own: the output held at zero through wake
+reached 0.82 and 0.86 LSB at slow_hot_res_high (ss, 1.62 V, 125 C, resistors high), against 0.5.
+That crossing sees twice the coupled current of tt through a shunt of half again the resistance.
+The shunt in posvid_load is now three fingers of 4/0.15 in place of one, and the same wake runs
+(``signoff sim crossings/crossings.toml wake --corner slow_hot_res_high --samples 2`` on the
+working tree after commit 0563c5e, extracted) give 0.307 to 0.321 LSB there; the three sign-off
+corners give 0.104 to 0.114 LSB (design note on the wake's held excursion). The table above keeps
+the run of the former shunt, and the other crossings were not run again with the new one. The model agreement, which missed at slow_hot_res_high before
+(0.1436 LSB), is now at most 0.0164 LSB there, and code 0 sits at 0.0081 LSB at worst with at most
+0.147 nA of leakage a switch (slow_hot_res_high, sample 1). The gates of the switch pair cross at
+up to 0.160 V at slow_cold_high and 0.151 V at fast_cold_res_low, a little above the 0.15 V that
+the plan asks at slow_cold. No row binds the crossing and the carry still settles within 12.6 ns
+there, so it is recorded here and not listed.
 
-In the earlier run on commit afff20a, with the former cell and bias, the walk error was at most
-0.136 LSB, the power-down current at most 0.048 uA and the active current at most 0.380 mA over the
-six crossings, and the wake error at most 0.0002 LSB with READY on edge 12 at every crossing.
+The other benches of the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Walk error (LSB)
+     - Full scale (V)
+     - Power-down at 125 C (uA)
+     - Active (mA)
+     - Supply sensitivity (%/V)
+   * - slow_cold_high
+     - 0.233
+     - 0.6606
+     - 0.0296
+     - 0.378
+     - 0.600
+   * - fast_hot_low
+     - 0.188
+     - 0.5463
+     - 0.0708
+     - 0.379
+     - 0.233
+   * - slow_hot_res_high
+     - 0.181
+     - 0.7159
+     - 0.0285
+     - 0.375
+     - 0.249
+   * - fast_cold_res_low
+     - 0.239
+     - 0.5042
+     - 0.0789
+     - 0.380
+     - 0.471
+   * - vdda_low_vddd_high
+     - 0.207
+     - 0.6007
+     - 0.0392
+     - 0.374
+     - 0.340
+   * - vdda_high_vddd_low
+     - 0.209
+     - 0.6011
+     - 0.0423
+     - 0.383
+     - 0.339
+   * - Limit
+     - 1.0
+     - 0.57 to 0.63 at tt
+     - 1.0
+     - 0.7 at tt
+     - 0.3
+
+The full scale is the nominal run's. The supply sensitivity misses our own row of 0.3 %/V at four
+crossings, as it does at tt and slow_cold (signoff/pending lists the row, with the four attempts
+of the design note on the bias's supply sensitivity). The twelve wake runs took 19.6 CPU minutes,
+the walk runs 33.8, the power-down runs 6.6, the active runs 22.5 and the supply runs 3.0.
 
 The full scale is 0.50 to 0.72 V over the crossings. Its row is stated at typical, because the
 load's absolute value follows the resistor corner, and ``--corner`` applies it here too.

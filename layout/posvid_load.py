@@ -26,15 +26,18 @@ HEIGHT = 14.9
 RAIL_TOP = 0.6
 SPINE_X = (5.2, 5.6)
 
-# shunt nfet, horizontal gate, drain row on top
+# shunt nfet, three horizontal gates over one diffusion, rows from the bottom: VSS, IOUT, VSS, IOUT
 SHUNT_X = (0.9, 4.9)
-SHUNT_Y = 13.4
+SHUNT_Y = 12.52
+SHUNT_FINGERS = 3  # odd, so that the top row is a drain and clears the spine
+ROW_PITCH = EXTENSION + 0.15
+DRAIN_STRAP_X = (0.3, 0.6)
 
 # READY inverter, one vertical gate, drains on the left in the READYB column
 READYB_X = 0.45
-NFET_Y = (9.2, 9.62)
-PFET_Y = (11.2, 12.04)
-READY_Y = 10.4
+NFET_Y = (8.6, 9.02)
+PFET_Y = (10.6, 11.44)
+READY_Y = 9.8
 TAP_X = (1.7, 2.1)
 
 drawing = Drawing("posvid_load")
@@ -112,7 +115,7 @@ label("met1", strip_x(1) + STRIP_W / 2, HEIGHT - 0.2, "IOUT")
 label("met1", strip_x(2) + STRIP_W / 2, HEIGHT - 0.2, "IOUTB")
 
 
-# VSS rail on a p-tap strip, and the spine up to the shunt's source
+# VSS rail on a p-tap strip, and the spine up to the shunt's upper source row
 
 box("met1", 0, 0, WIDTH, RAIL_TOP)
 box("tap", 0.3, 0.13, WIDTH - 0.3, 0.47)
@@ -121,26 +124,38 @@ box("li", 0.33, 0.215, WIDTH - 0.33, 0.385)
 cut_row(["licon", "mcon"], 0.41, WIDTH - 0.41, 0.3)
 label("met1", WIDTH / 2, RAIL_TOP / 2, "VSS")
 
-shunt_source_y = SHUNT_Y + EXTENSION / 2
-box("met1", SPINE_X[0], 0, SPINE_X[1], shunt_source_y + 0.145)
+row_y = [SHUNT_Y + EXTENSION / 2 + i * ROW_PITCH for i in range(SHUNT_FINGERS + 1)]
+gate_y = [(SHUNT_Y + EXTENSION + i * ROW_PITCH, SHUNT_Y + EXTENSION + i * ROW_PITCH + 0.15)
+          for i in range(SHUNT_FINGERS)]
+source_rows = row_y[0::2]
+drain_rows = row_y[1::2]
+box("met1", SPINE_X[0], 0, SPINE_X[1], source_rows[-1] + 0.145)
 
 
 # shunt
 
-gate_y = (SHUNT_Y + EXTENSION, SHUNT_Y + EXTENSION + 0.15)
-drain_y = gate_y[1] + EXTENSION / 2
-box("diff", SHUNT_X[0], SHUNT_Y, SHUNT_X[1], gate_y[1] + EXTENSION)
-box("nsdm", SHUNT_X[0] - 0.125, SHUNT_Y - 0.125, SHUNT_X[1] + 0.125, gate_y[1] + EXTENSION + 0.125)
-for row_y in (shunt_source_y, drain_y):
-    box("li", SHUNT_X[0] + 0.03, row_y - CUT / 2, SHUNT_X[1] - 0.03, row_y + CUT / 2)
-    cut_row(["licon", "mcon"], SHUNT_X[0] + 0.11, SHUNT_X[1] - 0.11, row_y)
-box("met1", SHUNT_X[0], shunt_source_y - 0.145, SPINE_X[1], shunt_source_y + 0.145)
-box("met1", SHUNT_X[0], drain_y - 0.145, strip_x(1) + 0.5, drain_y + 0.145)
+shunt_top = row_y[-1] + EXTENSION / 2
+box("diff", SHUNT_X[0], SHUNT_Y, SHUNT_X[1], shunt_top)
+box("nsdm", SHUNT_X[0] - 0.125, SHUNT_Y - 0.125, SHUNT_X[1] + 0.125, shunt_top + 0.125)
+for y in row_y:
+    box("li", SHUNT_X[0] + 0.03, y - CUT / 2, SHUNT_X[1] - 0.03, y + CUT / 2)
+    cut_row(["licon", "mcon"], SHUNT_X[0] + 0.11, SHUNT_X[1] - 0.11, y)
 
-# gate and its contact at the left end, on the READYB column
-gate_centre = (gate_y[0] + gate_y[1]) / 2
-box("poly", READYB_X + 0.165, gate_y[0], SHUNT_X[1] + 0.13, gate_y[1])
-box("poly", READYB_X - 0.165, gate_centre - 0.165, READYB_X + 0.165, gate_centre + 0.165)
+# sources out to the spine, drains joined by a strap on the left
+for y in source_rows:
+    box("met1", SHUNT_X[0], y - 0.145, SPINE_X[1], y + 0.145)
+for y in drain_rows:
+    box("met1", DRAIN_STRAP_X[0], y - 0.145, SHUNT_X[1], y + 0.145)
+box("met1", DRAIN_STRAP_X[0], drain_rows[0] - 0.145, DRAIN_STRAP_X[1], drain_rows[-1] + 0.145)
+
+# top drain row out to IOUT, over the end of the spine
+box("met1", SHUNT_X[1], drain_rows[-1] - 0.145, strip_x(1) + 0.5, drain_rows[-1] + 0.145)
+
+# gates joined by a poly bar on the left, contacted at the lowest gate on the READYB column
+for y0, y1 in gate_y:
+    box("poly", READYB_X + 0.165, y0, SHUNT_X[1] + 0.13, y1)
+gate_centre = sum(gate_y[0]) / 2
+box("poly", READYB_X - 0.165, gate_centre - 0.165, READYB_X + 0.165, gate_y[-1][1])
 poly_contact(READYB_X, gate_centre, metal=False)
 box("li", READYB_X - CUT / 2, NFET_Y[0], READYB_X + CUT / 2, gate_centre + 0.165)
 

@@ -162,9 +162,9 @@ While the sequencer holds every cell on IOUTB after PD falls, the units wake and
 charges every CS node, from near 0 V to about 0.55 V within some 15 ns, about 230 to 300 ns after
 PD falls. The off IOUT switches, whose wells sit on CS, couple that step into IOUT. Without help,
 IOUT rose by up to 3 LSB (7.3 mV at slow_cold) for some 15 ns. The load block therefore shunts IOUT
-to VSS with an nfet of W/L = 4/0.15 until READY rises. The excursion that is left is the held_at_zero
-row above, and the wake plot below shows it. Once READY is high the shunt only leaks, about 0.4 nA
-at fast_hot (0.002 LSB).
+to VSS with an nfet of W/L = 12/0.15 (three fingers) until READY rises. The excursion that is left is
+the held_at_zero row above, and the wake plot below shows it. Once READY is high the shunt only
+leaks, about 1.2 nA at fast_hot (0.0012 LSB, a hand operating point of the schematic).
 
 ## Power and area
 

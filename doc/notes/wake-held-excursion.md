@@ -49,3 +49,44 @@ the units turn on as VBP passes about 0.45 V. Moving the VBP clamp's release mov
 on VDDA, until READY rises. In the CI run named in the README the excursion is 0.20 to 0.38 LSB
 over the corners and samples, and at most 0.378 LSB at the crossings. It is the held_at_zero row
 of signoff/posvid.toml.
+
+## The slow, hot, low-supply crossing
+
+The single 4/0.15 shunt met the row at the three sign-off corners but not at the crossing
+slow_hot_res_high (ss, VDDA = VDDD = 1.62 V, 125 C, resistors and caps high), where
+`signoff sim crossings/crossings.toml wake --corner slow_hot_res_high --samples 2` gave 0.823 and
+0.859 LSB. We took the nominal decks of that crossing and of tt (`--samples 0`, 0.857 LSB and
+0.304 LSB) and ran hand copies that also saved the shunt's drain current, the current in the IOUT
+resistor and CS. At the peak, 282 ns after PD falls at the crossing and 277 ns at tt:
+
+| Corner | IOUT peak (mV) | Current into IOUT (uA) | Shunt, V/I (Ohm) | Steepest CS slope (mV/ns) | CS before READY (V) |
+|---|---|---|---|---|---|
+| tt | 0.72 | 4.1 | 190 | 30 | 0.63 |
+| slow_hot_res_high | 2.41 | 9.0 | 296 | 52 | 0.74 |
+
+Both factors grow at this crossing. The CS step is steeper and larger, so about twice the current is
+coupled into IOUT, and the shunt's gate sees only 1.62 V at ss and 125 C, so it has half as much
+resistance again. In the same hand copies a shunt of two fingers gave 0.464 LSB and one of three
+fingers 0.316 LSB. The coupled current stayed at 9.0 to 9.3 uA and the peak did not move, so the
+shunt's resistance sets the excursion and two fingers would leave too little margin.
+
+The shunt is now three fingers of 4/0.15 over one diffusion, with the inner source and drain rows
+shared (12/0.15 in all). It has 99 Ohm at ss, 1.62 V, 125 C and 64 Ohm at tt with 2 mV across it.
+The fingers stack downwards into free space once the READY inverter moves down by 0.6 um, so the
+load block keeps its 13.14 by 14.9 um. Off, the shunt leaks 1.24 nA at fast_hot with IOUT at 0.6 V
+and 1.48 nA at 0.72 V (hand operating points of the schematic devices), which is 0.0012 to 0.0015
+LSB. At the crossing the READY inverter turns the larger gate off about 0.5 ns after READY crosses
+half supply, against 0.3 ns for the single finger.
+
+Figures from the extracted blocks, two mismatch samples per corner:
+
+| Run | Corner | held_excursion_lsb | held_excursion_mv |
+|---|---|---|---|
+| `signoff sim crossings/crossings.toml wake --corner slow_hot_res_high --samples 2` | slow_hot_res_high | 0.307 to 0.321 | 0.874 to 0.901 |
+| `signoff sim signoff/posvid.toml wake --corner tt,slow_cold,fast_hot` | tt | 0.104 to 0.107 | 0.248 to 0.253 |
+| same run | slow_cold | 0.111 to 0.114 | 0.292 to 0.295 |
+| same run | fast_hot | 0.107 to 0.112 | 0.234 to 0.240 |
+
+In the same wake runs the wake row (error_lsb) was 0.0004 to 0.0049 LSB and READY came on the 12th
+clock everywhere. `signoff sim signoff/posvid.toml powerdown --corner fast_hot` gave 0.0783 to
+0.0785 uA on VDDA.
