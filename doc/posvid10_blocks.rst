@@ -98,10 +98,14 @@ The offset is common to all units, so it moves only the full scale.
 A 2 uA unary cell is a pair of units, and 0.35 % for the pair needs about 0.5 % a unit. The 8/16
 unit sits exactly on that bound at slow_cold (0.495 and 0.510 %), with no margin for the
 estimate's own spread, which is about 5 % of sigma with 200 units. The 9/18 unit gives 0.39 to
-0.42 % there, so 0.28 to 0.29 % a pair. We therefore choose 9/18 for Posvid10's unit. It costs
-27 % more gate area than 8/16, so the array grows in both directions by about 13 % and VBP
-carries 27 % more gate capacitance, which the wake bias has to drive (about 0.86 pF a unit in
-place of 0.68 pF, scaled by area, not simulated).
+0.42 % there, so 0.28 to 0.29 % a pair, but it costs 27 % more gate area than 8/16, so the array
+grows in both directions by about 13 % and VBP carries 27 % more gate capacitance (about 0.86 pF a
+unit in place of 0.68 pF, scaled by area, not simulated). That capacitance sets the wake's time
+constant, and the wake bias (doc/posvid10_bias.rst) was sized for 8/16. The first whole circuit
+therefore keeps 8/16 in the array, the master, the keeper and the hold unit, and the choice
+between the two is taken with the corners and the mismatch runs, where the inl rows at slow_cold
+show whether 8/16's margin is enough. The split bench below ran with 9/18 units; the split's
+figures are set by the cascodes' thresholds, not by the unit's size.
 
 A further run with six samples at slow_cold (not part of the table) averaged 1.49 % for 2.5/5,
 0.498 % for 8/16 and 0.414 % for 9/18. The step from 8/16 to 9/18 is larger than the square root

@@ -146,13 +146,19 @@ def walk_summary(variant):
 
 def powerdown(variant):
     top = variant.top
+    # Nothing but the clock moves in power-down, so Posvid10's larger matrix takes 5 ns steps.
+    print_step, step_note = "1n", []
+    if variant is not POSVID:
+        print_step = "5n"
+        step_note = ["* Nothing but the clock moves while PD is high, so the step may reach 5 ns."]
     return [
         *header(f"{variant.title} power-down current of VDDA, clock running and code {top} held"),
         "* clock, PD held high", CLOCK, "vpd pd_src 0 {vddd}", "",
         f"* code {top} throughout",
         *code_sources(variant, [(0, top)]), "",
         "* A failed operating point falls back to a transient one silently, so the current is taken late in a transient.",
-        ".control", "save i(vdda)", "tran 1n 1u", "rusage time",
+        *step_note,
+        ".control", "save i(vdda)", f"tran {print_step} 1u", "rusage time",
         "meas tran ivdda_avg avg i(vdda) from=0.6u to=1u", "let ivdda_ua = -ivdda_avg * 1e6", "print ivdda_ua",
         ".endc", ".end",
     ]
