@@ -291,10 +291,11 @@ the wake, the step and the linearity sweep. Six findings.
        about 0.45 V every CS node jumps from 0.04 to 0.53 V in some 16 ns and couples into IOUT
        through the off IOUT switch.
      - Minor for the rail's loop, but the output is specified as held at zero
-     - posvid_load holds IOUT at VSS until READY: an nfet_01v8 shunt of W/L = 4/0.15 (about
-       150 Ohm at tt) gated by READY inverted on VDDA, so posvid_dac and posvid_load gain a READY
-       port. The switch wells stay on CS, so R2's headroom is kept. Off, the shunt leaks about
-       0.4 nA at fast_hot, 0.002 LSB.
+     - posvid_load holds IOUT at VSS until READY: an nfet_01v8 shunt gated by READY inverted on
+       VDDA, so posvid_dac and posvid_load gain a READY port. The switch wells stay on CS, so R2's
+       headroom is kept. The shunt was one finger of 4/0.15 (about 150 Ohm at tt), which let the
+       output reach 0.86 LSB at the ss, 1.62 V, 125 C, resistors-high crossing; it is now three
+       fingers (12/0.15, about 64 Ohm at tt), which leak about 1.2 nA at fast_hot, 0.0012 LSB.
      - The held_at_zero row of signoff/posvid.toml (at most 0.5 LSB, every corner, two samples),
        met in CI at 0.383 LSB at worst (slow_cold, sample 2), 0.35 LSB at tt and 0.20 LSB at fast_hot. Every crossing of ``make crossings``, at most 0.378 LSB.
        The linearity rows at fast_hot in CI.
@@ -350,8 +351,8 @@ The plan for the drawn core and Posvid10
 
 One reviewer read the plan's sections on the drawn core and on Posvid10, worked cases by hand and
 with small mismatch runs, and ran a behavioural Monte Carlo of 4,000 arrays. R28 to R31 concern the
-10-bit variant, and the block benches and runs that cover them come with its parts, which are not
-built yet (signoff/pending lists the variant). R32 concerns the drawn core.
+10-bit variant, whose first whole circuit (schematic array and bias, Posvid's drawn switch cell and
+load) now runs at every corner in signoff/posvid10.toml. R32 concerns the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -367,22 +368,36 @@ built yet (signoff/pending lists the variant). R32 concerns the drawn core.
        1.60 % at slow_cold, so a 5/10 unit fails inl for about 8 % of fixed-seed pairs at
        slow_cold.
      - Degrades margin, fails inl for some seeds
-     - Posvid10's unit keeps Posvid's current density with about 128 um² of gate, sized from a
-       measured sigma.
-     - To come with Posvid10: a block bench of at least 200 units at tt and slow_cold printing
-       sigma(I)/I.
+     - Posvid10's unit keeps Posvid's current density with 128 um² of gate (pfet_01v8 8/16). The
+       block bench measured 0.435 to 0.448 % a unit at tt and 0.495 to 0.510 % at slow_cold, right
+       at the 0.5 % that a 0.35 % pair needs; 9/18 gave 0.39 to 0.42 % at slow_cold but adds 27 %
+       to VBP's load, so the first circuit keeps 8/16 and the choice is taken with the mismatch
+       runs of the corners stage (doc/posvid10_blocks.rst).
+     - ``make posvid10-unit``: 200 units of each candidate at tt and slow_cold, two samples, on the
+       schematic; the inl rows of signoff/posvid10.toml.
    * - R29
      - Four lvt cascodes that split one unit follow their threshold mismatch; at W = 0.75 um 19 %
        of arrays fail dnl.
      - Blocks dnl for a share of seeds
-     - Each split cascode at least 12 um wide at L = 1, or pfet_01v8 fractions of a unit.
-     - To come with Posvid10: a block bench over at least 60 mismatch groups at slow_cold.
+     - Each split cascode is lvt W/L = 12/4: at 12/1 no group stepped by more than 0.4 LSB but the
+       cascodes kept only 0.37 V of VSD at CS = 0.75 V, and L = 4 keeps 0.43 V. The worst binary
+       step over 120 groups at slow_cold is 0.118 LSB, with none over 0.4 LSB.
+     - ``make posvid10-split``: 60 groups a sample at slow_cold, two samples, on the schematic;
+       the dnl rows of signoff/posvid10.toml.
    * - R30
      - About 240 pF on Posvid10's VBP: 80 master units settle with 320 ns and slew in about 4 us.
      - Blocks wake
-     - A fast slew and a fine settle near 150 ns, within the active and power-down rows.
-     - To come with Posvid10: a bias block bench at slow_cold and fast_hot, and a stability
-       bench of any loop.
+     - posvid10_bias has a master of 280 units of 8/16 (a x28 mirror), so VBP settles with a
+       time constant near 150 ns, and a keeper that holds VBP near its level in power-down from
+       the reference's own 10 uA, so no large slew remains at wake. The block bench gives VBP's
+       residual at 1.5 us as 0.008 to 0.056 LSB of code 1023 at the three corners. The array's
+       lvt cascodes then hold the units off in power-down alone and leak about 4 uA at fast_hot,
+       which misses the power-down row (signoff/pending; design note on Posvid10's array
+       leakage in power-down).
+     - ``make posvid10-bias-wake`` and ``make posvid10-bias-startup`` on the schematic at every
+       corner (doc/posvid10_bias.rst); the wake and powerdown_current rows of
+       signoff/posvid10.toml. The bias has no loop but the master's own diode, so no stability
+       bench.
    * - R31
      - The 1024-code sweep would take 7 to 15 CPU minutes a run, and a copied time-out fails
        binding rows.

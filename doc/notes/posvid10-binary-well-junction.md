@@ -1,0 +1,31 @@
+# Posvid10: binary steps at fast_hot bent by the off switch's drain junction
+
+## Symptom
+
+In the first signoff run of signoff/posvid10.toml (working tree after commit 0563c5e, schematic
+array and bias, extracted switch cells and load), DNL at fast_hot was 0.456 and 0.421 LSB in the
+two samples, against 0.4, while tt and slow_cold stayed under 0.1 LSB. The worst steps sit at both
+ends of the transfer curve, at codes 8, 16, 4 and 1016, 1008, and the steps in the middle are
+within 0.04 LSB. Near code 0, LSB0 alone steps by 1.28 LSB, LSB1 weighs 2.21 and LSB2 4.14; near
+code 1023 the pattern turns round.
+
+## Cause
+
+Operating points of the fast_hot sample-1 deck, run again by hand with signoff's start-up file, at
+codes 0, 1, 4, 7, 8, 512, 1016 and 1023: a binary cell carries 0.25 to 1 uA, so its IOUT switch
+conducts at almost no VSG and its CS node sits 25 to 70 mV above IOUT (CL0 at 25.6 mV at code 1,
+IOUT 0.7 mV). The cell's other switch then has its drain on IOUTB at 0.55 V while its n-well, which
+is tied to CS, sits at 25 mV, so the drain junction to the well is forward biased by about 0.53 V.
+At ff and 125 C that diode passes a current of the order of 0.1 uA from IOUTB's side into CS, and
+the on switch takes it to IOUT, so a binary cell on IOUT near code 0 adds more than its own current.
+Near full scale the roles of the outputs swap. The split cascodes keep their headroom throughout
+(the split unit's drain at 1.34 V), so the split itself is not the cause. A unary cell carries
+2 uA and holds CS some 0.2 V higher, so its junction is biased far less; Posvid's binary cells
+carry 1 and 2 uA.
+
+## Fix
+
+None yet; the row stays in signoff/pending. The junction needs less forward bias: a switch cell for
+the binary LSBs whose switches need more VSG at their current (narrower or regular-Vt switches), so
+that CS stands higher above the output, or binary cells of more current. Either changes Posvid10's
+binary cells only and comes with the corners stage, where the dnl row at fast_hot is closed.
