@@ -334,7 +334,12 @@ the wake, the step and the linearity sweep. Six findings.
        left single codes up to 0.47 LSB off, so the sweep now runs at reltol = 1e-4 (design note
        on the sweep's tolerance). The static sweeps run without the extracted capacitors, which
        carry no DC current and took 40 % of the CPU time, so a run at tt is back under its budget
-       of 2.5 CPU minutes. The bench prints ``ngspice_cpu_s`` and ``gmin_fallbacks``.
+       of 2.5 CPU minutes. The bench prints ``ngspice_cpu_s`` and ``gmin_fallbacks``. Later the
+       cause was found: in HSPICE compatibility mode, which signoff's start-up file sets for the
+       kit, ngspice solves every point of a DC sweep afresh, so the sweep was never warm-started.
+       The static sweeps now clear the mode once the netlist is read, step the one-hot sweep by
+       half a cell and skip the fresh Newton start of a failed point (``noopiter``); at slow_cold
+       a run fell from 5 to 6 CPU minutes to 0.4 to 1.9.
      - Every linearity run in CI: 1.6 to 2.1 CPU minutes at tt and 2.8 to 3.6 at slow_cold, with
        57 to 80 and 167 to 230 points of gmin stepping, in the run named in the README.
    * - R27
@@ -402,9 +407,13 @@ load) now runs at every corner in signoff/posvid10.toml. R32 concerns the drawn 
      - The 1024-code sweep would take 7 to 15 CPU minutes a run, and a copied time-out fails
        binding rows.
      - Threatens CI
-     - The fallback is explained first (R26), one sweep is timed, and every time-out is twice the
-       measured run.
-     - To come with Posvid10: ``.ci/run``'s printed wall and CPU time with every configuration.
+     - The fallback is explained (R26) and cut: the static sweeps are warm-started now. One Posvid10
+       sweep was timed before the configuration went into CI (11.4 CPU minutes at slow_cold,
+       nominal), and each time-out of signoff/posvid10.toml is about twice the bench's longest
+       run in the first signoff runs (linearity 40 minutes against 18.5).
+     - ``.ci/run``'s printed wall and CPU time with every configuration: on commit 88080e4,
+       1630 s and 177.8 CPU minutes, of which signoff/posvid10.toml took 114.7 (its linearity
+       runs 5.4 to 6.2 CPU minutes at tt and 11.4 to 16.6 at slow_cold).
    * - R32
      - The drawn-core budgets could not be met as written: 80 master units with their ring take
        about 6,100 um² against 60 by 60 um, and an unfolded row of 65 switch cells gives the end
@@ -421,7 +430,7 @@ The drawn core, and the repair of the switch cell and the bias
 
 The landed core with every leaf drawn was read once more (R33, R34, R40), and the plan for the
 stages after it was reviewed twice, once as a whole (R35 to R39) and once for the supply-sensitivity
-fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
+fix (R41 to R45). R39 concerns Posvid10's bias.
 
 .. list-table::
    :header-rows: 1
@@ -456,10 +465,11 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
      - Threatens CI's limit
      - The model-moving fault moved from the drawn core's configuration, where it reran twelve
        linearity runs, to signoff/posvid.toml on the model_inl row, one nominal run at tt.
-       ``.ci/run`` prints each configuration's CPU minutes. The budgets are not met yet: the run
-       on commit c40cf58 took 85.1 and 31.6 CPU minutes against 60 and 25, because the repaired
-       circuit's linearity sweep falls back to gmin stepping at most of its points at slow_cold
-       (listed in signoff/pending as ci_cpu).
+       ``.ci/run`` prints each configuration's CPU minutes and the total. The static sweeps are
+       warm-started (R26), so the run on commit 88080e4 took 50.4 and 12.2 CPU minutes for
+       Posvid's two configurations, inside their budgets of 60 and 25, and 177.8 in all with
+       Posvid10's first circuit, under 200. signoff/posvid10.toml took 114.7 against the plan's
+       105, which signoff/pending lists.
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code
@@ -483,6 +493,18 @@ fix (R41 to R45). R39 concerns Posvid10's bias and comes with it.
        every edge (1.00 to 1.50 V over the corners), and the gates cross at 0.145 V or below on
        the extracted core (0.125 V at slow_cold, against the 0.15 V that R3 asks there).
      - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row.
+   * - R39
+     - The 240 pF wake budget holds for a small master, not for the 275-unit one (about 362 pF and
+       as much area as the array), and a keeper that holds VBP in power-down needs a current while
+       IREF is clamped.
+     - Minor (area and consistency)
+     - posvid10_bias takes the larger master: 280 units of 8/16 and a x28 mirror, about 365 pF on
+       VBP and 37,900 um² of gate, some 75,000 um² when drawn at the array's pitch (estimate). Its
+       keeper takes 0.25 uA from the reference itself, which keeps flowing in power-down and is cut
+       from the mirror there, so IREF now sits near 0.6 to 0.7 V in power-down in place of VSS
+       (doc/posvid10_bias.rst). The array's lvt cascodes then leak in power-down (R30).
+     - ``make posvid10-bias-wake`` (power-down and active current of the bias, 0.23 to 0.27 uA and
+       0.34 mA) and the powerdown_current row of signoff/posvid10.toml, listed as open.
    * - R40
      - The full scale moved 10.1 %/V with VDDA at tt (12.7 at slow_cold, 7.8 at fast_hot), because
        the x8 sink's drain is VBP, which follows VDDA.

@@ -67,8 +67,10 @@ supply sensitivity).
 
 While READY is low, the cells' wake current charges every CS node within some 15 ns, and the off
 IOUT switches couple that step into IOUT. The load block therefore has an nfet shunt of W/L =
-4/0.15 from IOUT to VSS, gated by READY inverted on VDDA, which holds IOUT near zero until READY
-rises and only leaks afterwards (about 0.4 nA at fast_hot).
+12/0.15 (three fingers of 4/0.15) from IOUT to VSS, gated by READY inverted on VDDA, which holds
+IOUT near zero until READY rises and only leaks afterwards (about 1.2 nA at fast_hot). One finger
+was enough at the sign-off corners but let the output reach 0.86 LSB at ss, 1.62 V, 125 C with the
+resistors high (design note on the wake's held excursion).
 
 ## Model
 
@@ -141,26 +143,26 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 |---|---|---|---|
 | inl | 0.295 LSB | slow_cold, sample 2 | met |
 | dnl | 0.098 LSB | slow_cold, sample 3 | met |
-| carry_settle | 10.04 ns | fast_hot, sample 2 | met |
-| wake | 0.0017 LSB | fast_hot, sample 1 | met |
+| carry_settle | 10.44 ns | fast_hot, sample 2 | met |
+| wake | 0.0018 LSB | fast_hot, sample 1 | met |
 | ready_cycles | 12 | every corner and sample | met |
-| held_at_zero (our own row) | 0.325 LSB | slow_cold, sample 2 | met |
-| powerdown_current | 0.0789 uA | fast_hot at 125 C, sample 1 | met |
+| held_at_zero (our own row) | 0.114 LSB | slow_cold, sample 2 | met |
+| powerdown_current | 0.0785 uA | fast_hot at 125 C, sample 1 | met |
 | active_current | 0.377 mA | tt, sample 1 | met |
-| function_typical | 0.0161 LSB | tt | met |
+| function_typical | 0.0159 LSB | tt | met |
 | function | 0.0225 LSB | fast_hot | met |
 | fullscale | 0.6009 V | tt | met |
-| model_agreement | 0.0088 LSB | fast_hot, sample 4 (model against extracted core) | met |
+| model_agreement | 0.0087 LSB | fast_hot, sample 3 (model against extracted core) | met |
 | model_inl (our own row) | 0.0046 LSB | tt, nominal (model) | met |
 | supply_sensitivity (our own row) | 0.594 %/V | slow_cold (0.324 at tt, 0.219 at fast_hot) | not met, listed in signoff/pending |
 | crossing_slow_hot_inl, crossing_slow_hot_model_agreement (our own rows) | 0.036 LSB, 0.0022 LSB | ss, 1.62 V, 125 C, resistors high, nominal | met |
-| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0295 LSB, 0.0011 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
+| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0295 LSB, 0.0012 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
 | logic_bench, logic_reset | 0 and 0 | RTL and synthesised netlist | met |
 | flow_period, flow_derate | 100 ns, 5 % | routed logic | met |
 | setup_slack_slow, hold_slack_slow | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
 | setup_slack_fast, hold_slack_fast | 3.785 ns, 0.107 ns | routed logic, ff_n40C_1v95 | met |
 | route_violations | 0 | routed logic | met |
-| glitch (stretch) | 0.414 pV·s | fast_hot, sample 2 | met |
+| glitch (stretch) | 0.386 pV·s | fast_hot, sample 2 | met |
 | sfdr (stretch) | 67.4 dBc | tt, model | met |
 | posvid_array inl | 0.295 LSB | slow_cold, sample 2 | met |
 
@@ -174,11 +176,10 @@ whose static sweeps still kept the shorted dummies), the transistors' INL at tt 
 the model's, to 1.0068 LSB against the model's 1.0043 LSB. signoff/posvid_array.toml
 ends SIGNOFF PASS: DRC, LVS and extraction of all four blocks, the INL row on the extracted core,
 and its fault caught, two crossed n_p tracks in the array (by the placement test).
-signoff/posvid10.toml ends SIGNOFF OPEN on its placeholder rows.
 
-Other figures of the same run: the gates of the switch pair cross at 0.145 V or below (0.125 V at
-slow_cold), the off gate sits at 1.00 to 1.50 V just before an edge, and the least cascode VSD
-through the carry is 0.61 V. The held excursion peaks 254 to 299 ns after PD falls. At both hot
+Other figures of the same run: the gates of the switch pair cross at 0.145 V or below (0.130 V at
+slow_cold), the off gate sits at 0.98 to 1.49 V just before an edge, and the least cascode VSD
+through the carry is 0.59 V. The held excursion peaks 253 to 299 ns after PD falls. At both hot
 low-supply crossings code 0 sits at 0.0076 and 0.0058 LSB, each off switch leaks 0.117 and
 0.090 nA into the other output (the model's leakage table), and the off gate stands 0.36 and
 0.60 V above its source at code 255. `make crossings` runs every bench at six crossings of the
@@ -189,23 +190,114 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit c40cf58 on 2026-12-23 with ../shared beside it and an
-empty HOME: green, 1149 s of wall time and 117 CPU minutes with 8 simulations at a time on 8 CPUs.
-signoff/posvid.toml took 85.1 CPU minutes and signoff/posvid_array.toml 31.6, which is over their
-budgets of 60 and 25 (signoff/pending lists it). A linearity run takes 1.2 to 4.4 CPU minutes at
-tt and 5.0 to 6.0 at slow_cold, where 208 to 246 of its 332 points still fall back to gmin stepping
-(design note on the linearity sweep's gmin stepping). The run before it, of 3cde428, took
-180 CPU minutes with the shorted dummies still in the static sweeps' netlist. A second fresh-clone
-run, on ad3c237 (documents changed only), gave the same figures and verdicts in 1313 s and
-131 CPU minutes (88.6 for signoff/posvid.toml, 42.4 for signoff/posvid_array.toml), so the CPU
-time varies by some 10 % from run to run on this machine.
+Run: `.ci/run` in a fresh clone of commit 88080e4 on 2026-12-23 with ../shared beside it and an
+empty HOME: green, 1630 s of wall time and 177.8 CPU minutes with 8 simulations at a time on 8
+CPUs. signoff/posvid.toml took 50.4 CPU minutes, signoff/posvid_array.toml 12.2 (inside their
+budgets of 60 and 25) and signoff/posvid10.toml 114.7. On a machine with two CPUs the same CPU time
+takes about 90 minutes of wall time, inside CI's two hours. A Posvid linearity run takes 0.7 to 1.2
+CPU minutes at tt and 0.4 to 1.9 at slow_cold, where it took 5 to 6 before: in HSPICE
+compatibility mode, which the kit needs while its models are read, ngspice solves every point of a
+DC sweep afresh, so the static sweeps now clear that mode once the netlist is read (design note on
+the linearity sweep's gmin stepping). The earlier runs of the repaired core, on c40cf58 and
+ad3c237, took 117 and 131 CPU minutes for Posvid's two configurations alone.
 
 ## Posvid10
 
-Posvid10 is the 10-bit variant for the same regulator target: the same full scale, pins (with
-CODE[9:0]), corners and rows, each in its own LSB of 0.25 uA, with seven unary bits in an 8x16
-matrix and three binary LSBs. It is not built yet. signoff/posvid10.toml holds only its locked
-rows, which signoff/pending lists as open, so that configuration ends SIGNOFF OPEN.
+Posvid10 is the 10-bit variant for the same regulator target. It keeps Posvid's full scale (1023
+LSB of 0.25 uA, so IOUT reaches about 0.60 V in 0.59 mV steps), its pins with CODE[9:0], its loads,
+corners and rows, each in its own LSB. Its partition is the reference design's: seven unary bits
+in an 8x16 matrix of 2 uA cells, switched in the reference's proposed sequence (A Design of a Highly
+Linear 3 V 10b Video-Speed CMOS D/A Converter, section II.1, Fig. 2 (d)), and three binary LSBs.
+The binary position (7,15) holds LSB2 (one unit) and one unit that four equal lvt cascodes split
+into LSB1, LSB0 and a dump quarter (CLD), whose switch cell always steers to IOUTB. It shares
+Posvid's drawn switch cell and load. Its bias and array are schematics in this stage; they are
+drawn in a later one.
+
+```
+  CODE[9:0] CLK PD  (VDDD)              IREF 10 uA    PD
+        |                                   |          |
+  +-----v--------------+              +-----v----------v---+
+  | posvid10_logic     |              | posvid10_bias      |
+  | posvid_logic with  |---> READY    | x28 NMOS mirror,   |
+  | the 8x16 table,    |              | 280-unit master,   |
+  | three binary bits  |              | VBP keeper in PD   |
+  +-----+--------------+              +------+--------+----+
+        | D[129:0] (D130 tied low)           | VBP    | VBC
+  +-----v--------------+  CS[126:0]    +-----v--------v----+
+  | posvid_switch x131 |<--------------| posvid10_array    |
+  | (Posvid's cell)    |  CL0..2, CLD  | 8x16 unary cells, |
+  +-----+---------+----+               | split LSB unit,   |
+        | IOUT    | IOUTB              | dummy ring        |
+  +-----v---------v----+               +-------------------+
+  | posvid_load        |---> IOUT (2 pF next stage), IOUTB
+  +--------------------+
+```
+
+| Block | Source | Ports, in order |
+|---|---|---|
+| posvid10_bias | spice/posvid10_bias.spice | VDDA VSS IREF PD VBP VBC VHOLD |
+| posvid10_array | spice/posvid10_array.spice (tools/make_array.py posvid10) | VDDA VBP VBC CS0 ... CS126 CL0 CL1 CL2 CLD |
+| posvid_switch, posvid_load | Posvid's, drawn and extracted | as Posvid's |
+| posvid10_dac | spice/posvid10_dac.spice (tools/make_dac.py posvid10) | VDDA VSS IREF PD D0 ... D130 IOUT IOUTB READY |
+| posvid10_logic | rtl/posvid10_logic.sv (posvid_logic with CODE_BITS = 10, BINARY_BITS = 3 and the 8x16 table) | clk pd code[9:0] ready cells[129:0] |
+| posvid10_logic_cosim | rtl/posvid10_logic_cosim.sv | in[11:0] = {code, pd, clk}, out4 ... out0 = {cells, ready} |
+
+The pins are Posvid's, with CODE[9:0]. D0 to D126 drive the unary cells by position p = 16r + c,
+D127 to D129 the binary LSB0 to LSB2, and D130 the dump quarter's cell, which the harness ties low.
+One difference at the IREF pin: in power-down Posvid10's bias does not clamp IREF to VSS but feeds
+the reference's 10 uA to its VBP keeper, so the pin sits near 0.6 to 0.7 V there.
+
+The unit (pfet_01v8 8/16, 1 uA), the split cascodes (lvt 12/4) and the wake bias were chosen from
+block benches before the whole circuit was built: doc/posvid10_blocks.rst and doc/posvid10_bias.rst
+give their figures with their runs, and `make posvid10-unit`, `make posvid10-split`, `make
+posvid10-bias-wake` and `make posvid10-bias-startup` run them. The whole-circuit decks of both
+variants, their macro harness and the d_cosim harness are written by tools/make_benches.py and
+tools/make_logic_harness.py with the variant as an argument, and the linearity and post-processing
+scripts take it too.
+
+### Results at typical and over the corners
+
+The first whole circuit of Posvid10 is schematic in its array and bias and extracted in Posvid's
+switch cells and load, with the routes estimated by tools/make_dac.py and the logic through
+d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks for,
+in the CI run below, and comes from that circuit (signoff prints "met on the schematic" because of
+the schematic blocks and the kit's buf_1 cells).
+
+| Row | Worst figure | Where | Status |
+|---|---|---|---|
+| function_typical | 0.426 LSB | tt | met |
+| function | 0.552 LSB | fast_hot | met |
+| fullscale | 0.6022 V | tt | met |
+| inl | 0.519 LSB | fast_hot, sample 1 (tt 0.267, slow_cold 0.297) | met |
+| dnl | 0.475 LSB | fast_hot, sample 1 (tt 0.089, slow_cold 0.093) | not met, listed in signoff/pending |
+| carry_settle | 23.9 ns | fast_hot, sample 2 | met |
+| wake | 0.090 LSB | fast_hot, sample 2 | met |
+| ready_cycles | 12 | every corner and sample | met |
+| powerdown_current | 5.21 uA | fast_hot at 125 C, sample 2 (tt 1.26, slow_cold 0.43) | not met, listed in signoff/pending |
+| active_current | 0.636 mA | tt, sample 1 | met |
+| model_agreement | no figure | the model is not built yet | listed in signoff/pending |
+| logic_bench, logic_reset | 0 and 0 | RTL in Verilator and Icarus | met |
+| flow rows | no figure | the logic's flow is not built yet | listed in signoff/pending |
+| glitch (stretch) | 4.22 pV·s | fast_hot, sample 2 | not met, gates nothing |
+| sfdr (stretch) | no figure | the spectrum is not built yet | gates nothing |
+
+signoff/posvid10.toml ends SIGNOFF OPEN, and its planted fault, two entries of the 8x16 table
+swapped in the RTL, is caught by the logic bench (542 failures). DNL misses at fast_hot because a
+binary cell's CS sits only 25 to 70 mV above its output, so the other switch's drain junction to
+its well leaks between the outputs at 125 C and bends the binary steps at both ends of the curve
+(design note on Posvid10's binary steps at fast_hot). Power-down misses because the keeper holds
+VBP at its level and the array's lvt cascodes alone then hold 256 units off (design note on
+Posvid10's array leakage in power-down). Other figures of the same run: code 0 sits at 0.0012 LSB
+at worst, the off gate stands 0.29 to 0.94 V above its source at full scale, the gates of the
+switch pair cross at 0.175 V or below (at slow_cold, above the 0.15 V that the plan asks there,
+which no row binds; the carry still settles within 16.2 ns there), the least cascode VSD through the carry is 0.61 V, VBP's
+residual is 0.67 LSB at READY and 0.065 LSB at 1.5 us (fast_hot), and IOUT rises by up to 8.6 LSB
+of Posvid10 while the code is held at zero (not yet a row of Posvid10; signoff/pending lists it).
+
+A Posvid10 linearity run took 5.4 to 6.2 CPU minutes at tt, 11.4 to 16.6 at slow_cold (199 to 237
+of its 1,024 points fall back to gmin stepping) and 2.5 to 2.8 at fast_hot, and each transient run
+3 to 4.3. signoff/posvid10.toml took 114.7 CPU minutes in all, over the plan's 105, which
+signoff/pending lists.
 
 ## Use
 

@@ -115,25 +115,25 @@ rows is extracted.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
-| Endpoint INL | at most 0.7 LSB | 0.1031 | 0.1691 | 0.295 | LSB | extracted core |
+| Endpoint INL | at most 0.7 LSB | 0.1032 | 0.1691 | 0.295 | LSB | extracted core |
 | DNL | at most 0.4 LSB | 0.0692 | 0.08242 | 0.0981 | LSB | extracted core |
-| Major-carry settling to 0.5 LSB | at most 80 ns | 7.036 | 7.928 | 10.04 | ns | extracted core |
-| Midscale glitch area (stretch) | at most 2 pV*s | 0.3146 | 0.3248 | 0.4144 | pV*s | extracted core |
-| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0004 | 0.00105 | 0.0017 | LSB | extracted core |
+| Major-carry settling to 0.5 LSB | at most 80 ns | 7.845 | 8.312 | 10.44 | ns | extracted core |
+| Midscale glitch area (stretch) | at most 2 pV*s | 0.2453 | 0.2952 | 0.3861 | pV*s | extracted core |
+| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0004 | 0.001 | 0.0018 | LSB | extracted core |
 | Clock edges from PD falling to READY | exactly 12 cycles | 12 | 12 | 12 | cycles | extracted core |
-| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.2917 | 0.2962 | 0.3247 | LSB | extracted core |
-| VDDA current in power-down, 125 C | at most 1 uA | 0.02848 | 0.04059 | 0.07887 | uA | extracted core |
-| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3747 | 0.3757 | 0.3768 | mA | extracted core |
-| Code walk error, tt | at most 1 LSB | 0.0161 | 0.0161 | 0.0161 | LSB | extracted core |
-| Code walk error, every corner | at most 1 LSB | 0.0061 | 0.0161 | 0.0225 | LSB | extracted core |
+| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.1036 | 0.1055 | 0.1143 | LSB | extracted core |
+| VDDA current in power-down, 125 C | at most 1 uA | 0.02839 | 0.04051 | 0.07855 | uA | extracted core |
+| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3746 | 0.3757 | 0.3767 | mA | extracted core |
+| Code walk error, tt | at most 1 LSB | 0.0159 | 0.0159 | 0.0159 | LSB | extracted core |
+| Code walk error, every corner | at most 1 LSB | 0.0061 | 0.0159 | 0.0225 | LSB | extracted core |
 | IOUT at code 255, tt | 0.57 to 0.63 V | 0.6009 | 0.6009 | 0.6009 | V | extracted core |
-| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0005 | 0.002225 | 0.0088 | LSB | model against extracted core |
+| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0005 | 0.00225 | 0.0087 | LSB | model against extracted core |
 | Model's worst INL, nominal, tt | at most 0.7 LSB | 0.0046 | 0.0046 | 0.0046 | LSB | model |
 | Full scale against VDDA, code 255 | at most 0.3 %/V | 0.2188 | 0.3242 | 0.5936 | %/V | extracted core |
 | Endpoint INL, ss, 1.62 V, 125 C | at most 0.7 LSB | 0.036 | - | 0.036 | LSB | extracted core |
 | Model against transistors, ss, 1.62 V, 125 C | at most 0.1 LSB | 0.0022 | - | 0.0022 | LSB | model against extracted core |
 | Endpoint INL, ff, 1.62 V, 125 C | at most 0.7 LSB | 0.0295 | - | 0.0295 | LSB | extracted core |
-| Model against transistors, ff, 1.62 V, 125 C | at most 0.1 LSB | 0.0011 | - | 0.0011 | LSB | model against extracted core |
+| Model against transistors, ff, 1.62 V, 125 C | at most 0.1 LSB | 0.0012 | - | 0.0012 | LSB | model against extracted core |
 | SFDR, 1 MHz tone at 10 MS/s (stretch) | at least 58 dBc | 67.4 | 67.4 | 67.4 | dBc | model |
 | Logic bench failures | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
 | Unknown outputs after reset | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
@@ -151,10 +151,10 @@ met. The drawn core's own configuration judges the INL row again on the same ext
 with the same result, after DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen and
 extraction of all four blocks.
 
-Run: `.ci/run` in a fresh clone of commit c40cf58 on 2026-12-23, with ../shared beside it and an
+Run: `.ci/run` in a fresh clone of commit 88080e4 on 2026-12-23, with ../shared beside it and an
 empty HOME, the same run as the README's results; tools/datasheet_rows.py wrote the table from that
-run's folders. The macro's configuration ended SIGNOFF OPEN on the one listed row, the drawn core's
-SIGNOFF PASS, and Posvid10's placeholder SIGNOFF OPEN.
+run's folders. The macro's configuration ended SIGNOFF OPEN on the one listed row and the drawn
+core's SIGNOFF PASS.
 
 ## Held at zero through wake
 
