@@ -411,9 +411,9 @@ load) now runs at every corner in signoff/posvid10.toml. R32 concerns the drawn 
        sweep was timed before the configuration went into CI (11.4 CPU minutes at slow_cold,
        nominal), and each time-out of signoff/posvid10.toml is about twice the bench's longest
        run in the first signoff runs (linearity 40 minutes against 18.5).
-     - ``.ci/run``'s printed wall and CPU time with every configuration: on commit 88080e4,
-       1630 s and 177.8 CPU minutes, of which signoff/posvid10.toml took 114.7 (its linearity
-       runs 5.4 to 6.2 CPU minutes at tt and 11.4 to 16.6 at slow_cold).
+     - ``.ci/run``'s printed wall and CPU time with every configuration: on commit 7b474f5,
+       1523 s and 171.1 CPU minutes, of which signoff/posvid10.toml took 100.7 (114.7 in the run of
+       88080e4; its linearity runs 5.0 to 6.2 CPU minutes at tt and 9.8 to 16.6 at slow_cold).
    * - R32
      - The drawn-core budgets could not be met as written: 80 master units with their ring take
        about 6,100 um² against 60 by 60 um, and an unfolded row of 65 switch cells gives the end
@@ -466,10 +466,11 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
      - The model-moving fault moved from the drawn core's configuration, where it reran twelve
        linearity runs, to signoff/posvid.toml on the model_inl row, one nominal run at tt.
        ``.ci/run`` prints each configuration's CPU minutes and the total. The static sweeps are
-       warm-started (R26), so the run on commit 88080e4 took 50.4 and 12.2 CPU minutes for
-       Posvid's two configurations, inside their budgets of 60 and 25, and 177.8 in all with
-       Posvid10's first circuit, under 200. signoff/posvid10.toml took 114.7 against the plan's
-       105, which signoff/pending lists.
+       warm-started (R26), so the runs on commits 88080e4 and 7b474f5 took 50.4 and 58.5 CPU
+       minutes for signoff/posvid.toml and 12.2 and 11.5 for signoff/posvid_array.toml, inside
+       their budgets of 60 and 25, and 177.8 and 171.1 in all with Posvid10's first circuit, under
+       200. signoff/posvid10.toml took 114.7 and 100.7 against the plan's 105, which
+       signoff/pending lists.
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code

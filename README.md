@@ -190,16 +190,19 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit 88080e4 on 2026-12-23 with ../shared beside it and an
-empty HOME: green, 1630 s of wall time and 177.8 CPU minutes with 8 simulations at a time on 8
-CPUs. signoff/posvid.toml took 50.4 CPU minutes, signoff/posvid_array.toml 12.2 (inside their
-budgets of 60 and 25) and signoff/posvid10.toml 114.7. On a machine with two CPUs the same CPU time
-takes about 90 minutes of wall time, inside CI's two hours. A Posvid linearity run takes 0.7 to 1.2
-CPU minutes at tt and 0.4 to 1.9 at slow_cold, where it took 5 to 6 before: in HSPICE
-compatibility mode, which the kit needs while its models are read, ngspice solves every point of a
-DC sweep afresh, so the static sweeps now clear that mode once the netlist is read (design note on
-the linearity sweep's gmin stepping). The earlier runs of the repaired core, on c40cf58 and
-ad3c237, took 117 and 131 CPU minutes for Posvid's two configurations alone.
+Run: `.ci/run` in a fresh clone of commit 7b474f5 on 2026-12-24 with ../shared beside it and an
+empty HOME: green, 1523 s of wall time and 171.1 CPU minutes with 8 simulations at a time on 8
+CPUs. signoff/posvid.toml took 58.5 CPU minutes, signoff/posvid_array.toml 11.5 (inside their
+budgets of 60 and 25) and signoff/posvid10.toml 100.7. The run before it, of commit 88080e4 (the
+same circuits, with two of Posvid10's time-outs shorter), gave the same figures and verdicts in
+1630 s and 177.8 CPU minutes (50.4, 12.2 and 114.7), so the CPU time varies by about 10 % from run
+to run on this machine. On a machine with two CPUs the same CPU time takes about 90 minutes of wall
+time, inside CI's two hours. A Posvid linearity run takes 0.7 to 1.2 CPU minutes at tt and 0.4 to
+1.9 at slow_cold, where it took 5 to 6 before: in HSPICE compatibility mode, which the kit needs
+while its models are read, ngspice solves every point of a DC sweep afresh, so the static sweeps
+now clear that mode once the netlist is read (design note on the linearity sweep's gmin stepping).
+The earlier runs of the repaired core, on c40cf58 and ad3c237, took 117 and 131 CPU minutes for
+Posvid's two configurations alone.
 
 ## Posvid10
 
@@ -260,7 +263,8 @@ scripts take it too.
 The first whole circuit of Posvid10 is schematic in its array and bias and extracted in Posvid's
 switch cells and load, with the routes estimated by tools/make_dac.py and the logic through
 d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks for,
-in the CI run below, and comes from that circuit (signoff prints "met on the schematic" because of
+in the CI run of commit 7b474f5 named above (the run of 88080e4 gave the same figures), and comes
+from that circuit (signoff prints "met on the schematic" because of
 the schematic blocks and the kit's buf_1 cells).
 
 | Row | Worst figure | Where | Status |
@@ -294,10 +298,10 @@ which no row binds; the carry still settles within 16.2 ns there), the least cas
 residual is 0.67 LSB at READY and 0.065 LSB at 1.5 us (fast_hot), and IOUT rises by up to 8.6 LSB
 of Posvid10 while the code is held at zero (not yet a row of Posvid10; signoff/pending lists it).
 
-A Posvid10 linearity run took 5.4 to 6.2 CPU minutes at tt, 11.4 to 16.6 at slow_cold (199 to 237
-of its 1,024 points fall back to gmin stepping) and 2.5 to 2.8 at fast_hot, and each transient run
-3 to 4.3. signoff/posvid10.toml took 114.7 CPU minutes in all, over the plan's 105, which
-signoff/pending lists.
+A Posvid10 linearity run took 5.0 to 6.2 CPU minutes at tt, 9.8 to 16.6 at slow_cold (199 to 237
+of its 1,024 points fall back to gmin stepping) and 2.5 to 3.0 at fast_hot over the two CI runs,
+and each transient run 3 to 4.3. signoff/posvid10.toml took 100.7 and 114.7 CPU minutes in the two
+runs, at the plan's 105 and not reliably inside it, which signoff/pending lists.
 
 ## Use
 

@@ -152,7 +152,7 @@ with the same result, after DRC in Magic's full rules and the kit's KLayout deck
 extraction of all four blocks.
 
 Run: `.ci/run` in a fresh clone of commit 88080e4 on 2026-12-23, with ../shared beside it and an
-empty HOME, the same run as the README's results; tools/datasheet_rows.py wrote the table from that
+empty HOME; the README's run of commit 7b474f5 gave the same figures; tools/datasheet_rows.py wrote the table from that
 run's folders. The macro's configuration ended SIGNOFF OPEN on the one listed row and the drawn
 core's SIGNOFF PASS.
 

@@ -23,6 +23,14 @@ Near full scale the roles of the outputs swap. The split cascodes keep their hea
 2 uA and holds CS some 0.2 V higher, so its junction is biased far less; Posvid's binary cells
 carry 1 and 2 uA.
 
+## Probe
+
+A hand copy of the fast_hot sample-1 deck of the CI run of commit 88080e4, with the switch pairs of
+the four binary cells (CL0, CL1, CL2 and the dump quarter) made pfet_01v8 in place of
+pfet_01v8_lvt and nothing else changed, stepped codes 0 to 16 and 1007 to 1023. Every step there
+came within 0.07 LSB of one (0.994 to 1.071), against 0.54 to 1.28 in the product. This is a probe,
+not a fix: the regular-Vt switches' crossing, settling and leakage have not been checked.
+
 ## Fix
 
 None yet; the row stays in signoff/pending. The junction needs less forward bias: a switch cell for
