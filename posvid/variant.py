@@ -2,19 +2,28 @@
 
 from dataclasses import dataclass
 
+from .rtl_table import VARIANTS as LOGIC
+
 
 @dataclass(frozen=True)
 class Variant:
     name: str
     title: str
-    bits: int
-    drives: int
     switches: int
     carry: tuple
     carry_cell: int
     first_cell: int
     walk: tuple
     benches: str
+
+    @property
+    def bits(self):
+        return LOGIC[self.name].code_bits
+
+    @property
+    def drives(self):
+        """Drive pins that the logic reaches."""
+        return LOGIC[self.name].cells
 
     @property
     def top(self):
@@ -31,8 +40,6 @@ class Variant:
 POSVID = Variant(
     name="posvid",
     title="Posvid",
-    bits=8,
-    drives=65,
     switches=65,
     carry=(127, 128),
     carry_cell=55,
@@ -46,8 +53,6 @@ POSVID = Variant(
 POSVID10 = Variant(
     name="posvid10",
     title="Posvid10",
-    bits=10,
-    drives=130,
     switches=131,
     carry=(511, 512),
     carry_cell=111,

@@ -146,7 +146,6 @@ def walk_summary(variant):
 
 def powerdown(variant):
     top = variant.top
-    # Nothing but the clock moves in power-down, so Posvid10's larger matrix takes 5 ns steps.
     print_step, step_note = "1n", []
     if variant is not POSVID:
         print_step = "5n"
