@@ -190,13 +190,13 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit 7b474f5 on 2026-12-24 with ../shared beside it and an
-empty HOME: green, 1523 s of wall time and 171.1 CPU minutes with 8 simulations at a time on 8
-CPUs. signoff/posvid.toml took 58.5 CPU minutes, signoff/posvid_array.toml 11.5 (inside their
-budgets of 60 and 25) and signoff/posvid10.toml 100.7. The run before it, of commit 88080e4 (the
-same circuits, with two of Posvid10's time-outs shorter), gave the same figures and verdicts in
-1630 s and 177.8 CPU minutes (50.4, 12.2 and 114.7), so the CPU time varies by about 10 % from run
-to run on this machine. On a machine with two CPUs the same CPU time takes about 90 minutes of wall
+Run: `.ci/run` in a fresh clone of commit 9094e9d on 2026-12-24 with ../shared beside it and an
+empty HOME: green, 1406 s of wall time and 152.4 CPU minutes with 8 simulations at a time on 8
+CPUs. signoff/posvid.toml took 46.4 CPU minutes, signoff/posvid_array.toml 10.2 (inside their
+budgets of 60 and 25) and signoff/posvid10.toml 95.5. The runs before it, of commits 88080e4,
+7b474f5 and 42c1cea (the same circuits), gave the same figures and verdicts in 1442 to 1630 s and
+159.0 to 177.8 CPU minutes (Posvid 50.2 to 58.5, Posvid10 96.4 to 114.7), so the CPU time varies
+by some 10 to 15 % from run to run on this machine. On a machine with two CPUs the same CPU time takes about 90 minutes of wall
 time, inside CI's two hours. A Posvid linearity run takes 0.7 to 1.2 CPU minutes at tt and 0.4 to
 1.9 at slow_cold, where it took 5 to 6 before: in HSPICE compatibility mode, which the kit needs
 while its models are read, ngspice solves every point of a DC sweep afresh, so the static sweeps
@@ -263,7 +263,7 @@ scripts take it too.
 The first whole circuit of Posvid10 is schematic in its array and bias and extracted in Posvid's
 switch cells and load, with the routes estimated by tools/make_dac.py and the logic through
 d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks for,
-in the CI run of commit 7b474f5 named above (the run of 88080e4 gave the same figures), and comes
+in the CI run of commit 9094e9d named above (the three runs before it gave the same figures), and comes
 from that circuit (signoff prints "met on the schematic" because of
 the schematic blocks and the kit's buf_1 cells).
 
@@ -300,7 +300,7 @@ of Posvid10 while the code is held at zero (not yet a row of Posvid10; signoff/p
 
 A Posvid10 linearity run took 5.0 to 6.2 CPU minutes at tt, 9.8 to 16.6 at slow_cold (199 to 237
 of its 1,024 points fall back to gmin stepping) and 2.5 to 3.0 at fast_hot over the two CI runs,
-and each transient run 3 to 4.3. signoff/posvid10.toml took 100.7 and 114.7 CPU minutes in the two
+and each transient run 3 to 4.3. signoff/posvid10.toml took 95.5 to 114.7 CPU minutes over the four
 runs, at the plan's 105 and not reliably inside it, which signoff/pending lists.
 
 ## Use
