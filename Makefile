@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 ANALOG_BENCHES := linearity step wake walk powerdown active supply
 BENCHES := $(ANALOG_BENCHES) spectrum logic flow
 VARIANTS := posvid posvid10
-DECKS := macro step wake walk powerdown active
+DECKS := macro step wake walk powerdown active supply
 GENERATED := $(foreach v,$(VARIANTS),spice/$(v)_array.spice spice/$(v)_dac.spice) \
   benches/logic.spice benches/posvid10/logic.spice \
   $(foreach d,$(DECKS),benches/$(d).spice benches/posvid10/$(d).spice)
@@ -13,7 +13,7 @@ GENERATED := $(foreach v,$(VARIANTS),spice/$(v)_array.spice spice/$(v)_dac.spice
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages netlists generated unit sim crossings headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings mismatch headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
 .PHONY: posvid10-unit posvid10-split posvid10-bias-wake posvid10-bias-startup
 
 all: cosim netlists layout
@@ -65,12 +65,23 @@ sim: all
 
 # Crossings of the supply, temperature, process and resistor ranges outside the sign-off corners,
 # each bench with two fixed-seed mismatch samples where a row asks for any (results in
-# doc/crossings.rst)
+# doc/crossings.rst); make crossings VARIANT=posvid10 runs Posvid10's. The headroom table is Posvid's.
 CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_res_high,fast_cold_res_low,vdda_low_vddd_high,vdda_high_vddd_low
+VARIANT ?= posvid
 
 crossings: all
-	signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(SIGNOFF_JOBS)
-	$(call run_benches,crossings/crossings.toml,--corner $(CROSSINGS) --samples 2,$(ANALOG_BENCHES))
+	if [ "$(VARIANT)" = posvid ]; then \
+	  signoff sim crossings/crossings.toml headroom --corner $(CROSSINGS) --schematic -j $(SIGNOFF_JOBS); fi
+	$(call run_benches,crossings/crossings.toml -D variant=$(VARIANT),--corner $(CROSSINGS) --samples 2 --out build/crossings/$(VARIANT)/$$bench,$(ANALOG_BENCHES))
+
+# Posvid10's linearity over ten fixed-seed samples at slow_cold and tt, outside CI. signoff's exit
+# status is not the gate here (Posvid10's model row has no figure yet); the record fails on any
+# sample that printed no figure.
+MISMATCH_RUN = signoff sim signoff/posvid10.toml linearity --corner slow_cold,tt --samples 10
+
+mismatch: all
+	-$(MISMATCH_RUN) --out build/mismatch/posvid10 -j $(SIGNOFF_JOBS)
+	$(PYTHON) tools/mismatch_record.py Posvid10 build/mismatch/posvid10 doc/posvid10_mismatch.rst "$(MISMATCH_RUN)"
 
 # operating points of the headroom table, at typical and slow_cold
 headroom: all

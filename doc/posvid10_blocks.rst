@@ -247,3 +247,11 @@ on the 3 to 4 step.
 
 The headroom figures are for slow_cold alone, the corner with the least headroom. The split
 bench was not run at tt or fast_hot.
+
+The array no longer uses these cascodes. To cut its power-down leakage, the unary cascodes became
+lvt 2/4 and LSB2's lvt 1/4, and VBC moved about 0.24 V lower, where the lvt 12/4 split cascodes
+left only 0.02 V of VSD at ss, 1.62 V, 125 C. The split cascodes are now pfet_01v8 12/1, whose VSG
+stays within 0.1 V of the unary cascode's over the corners
+(doc/notes/posvid10-array-powerdown-leakage.md). This bench keeps its own lvt devices and was not
+rerun with them; pfet_01v8's smaller threshold spread should make the split at least as good, and
+the dnl row of the linearity bench is the check.

@@ -11,8 +11,6 @@ from dataclasses import dataclass
 SPICE = pathlib.Path(__file__).resolve().parent.parent / "spice"
 
 GRID = 16
-CASCODE = "sky130_fd_pr__pfet_01v8_lvt"
-CASCODE_L = 1.0
 
 
 @dataclass(frozen=True)
@@ -20,18 +18,23 @@ class Variant:
     name: str
     title: str
     unit: tuple
+    cascode: str
+    cascode_l: float
     cell_rows: int
     cell_columns: int
     cascode_w: dict
     unit_note: str
     unary_note: str
     cascode_notes: list
+    split_cascode: str = ""
 
 
 POSVID = Variant(
     name="posvid",
     title="Posvid",
     unit=("sky130_fd_pr__pfet_01v8", 2.5, 5.0),
+    cascode="sky130_fd_pr__pfet_01v8_lvt",
+    cascode_l=1.0,
     cell_rows=8,
     cell_columns=8,
     cascode_w={"unary": 12.0, "lsb1": 6.0, "lsb0": 3.0},
@@ -52,15 +55,19 @@ POSVID10 = Variant(
     name="posvid10",
     title="Posvid10",
     unit=("sky130_fd_pr__pfet_01v8", 8.0, 16.0),
+    cascode="sky130_fd_pr__pfet_01v8_lvt",
+    cascode_l=4.0,
     cell_rows=8,
     cell_columns=16,
-    cascode_w={"unary": 6.0, "lsb2": 3.0, "split": 12.0, "split_l": 4.0},
+    cascode_w={"unary": 2.0, "lsb2": 1.0, "split": 12.0, "split_l": 1.0},
     unit_note="1 uA, Posvid's density with ten times its gate area",
-    unary_note="2 uA, Posvid's cascode density",
+    unary_note="2 uA, long for little leakage in power-down",
     cascode_notes=[
-        "* Cascodes are lvt and keep Posvid's current density (3 um a microampere), so every unit",
-        "* sees the VSD of Posvid's units.",
+        "* Cascodes are lvt at L = 4 and 1 um a microampere. With their gates at VDDA in power-down",
+        "* and the units held on, each leaks about 3 nA at ff, 1.98 V, 125 C, where a 6/1 leaks",
+        "* 40 nA. pfet_01v8 would need VBC below ground at slow_cold.",
     ],
+    split_cascode="sky130_fd_pr__pfet_01v8",
 )
 
 VARIANTS = {variant.name: variant for variant in (POSVID, POSVID10)}
@@ -78,8 +85,10 @@ def unit(variant, row, col, drain, gate, note=None):
     return f"xu_{row}_{col} {drain} {gate} VDDA VDDA {model} w={width:g} l={length:g} {junctions(width)} $ {note}"
 
 
-def cascode(name, drain, source, width, note, length=CASCODE_L):
-    return f"{name} {drain} VBC {source} VDDA {CASCODE} w={width:g} l={length:g} {junctions(width)} $ {note}"
+def cascode(variant, name, drain, source, width, note, length=None, model=None):
+    length = length or variant.cascode_l
+    model = model or variant.cascode
+    return f"{name} {drain} VBC {source} VDDA {model} w={width:g} l={length:g} {junctions(width)} $ {note}"
 
 
 def owned_units(variant, p):
@@ -98,8 +107,8 @@ def posvid_binary(variant):
         "* LSB cell at (7,7)",
         "* LSB cascodes keep the unary current density (3 and 6 um for 1 and 2 uA), so their units",
         "* see the same VSD as a unary cell's and carry exactly 1 and 2 units.",
-        cascode("xcl0", "CL0", "nl0", variant.cascode_w["lsb0"], "1 uA, a quarter of the unary width"),
-        cascode("xcl1", "CL1", "nl1", variant.cascode_w["lsb1"], "2 uA, half the unary width"),
+        cascode(variant, "xcl0", "CL0", "nl0", variant.cascode_w["lsb0"], "1 uA, a quarter of the unary width"),
+        cascode(variant, "xcl1", "CL1", "nl1", variant.cascode_w["lsb1"], "2 uA, half the unary width"),
     ]
     lines += [unit(variant, row, col, "nl0", "VBP") for row, col in units["lsb0"]]
     lines += [unit(variant, row, col, "nl1", "VBP") for row, col in units["lsb1"]]
@@ -111,19 +120,21 @@ def posvid10_binary(variant):
     """Posvid10's binary position (7,15): LSB2 is one unit, and the other unit is split four ways."""
     split = variant.cascode_w["split"]
     length = variant.cascode_w["split_l"]
+    model = variant.split_cascode
     lines = [
         "",
         "* binary position (7,15)",
         "* LSB2 is the upper unit with a cascode at the unary density. The lower unit feeds four equal",
         "* cascodes that share its drain and gate, two for LSB1, one for LSB0 and one for CLD, which",
         "* always goes to IOUTB so that all four see the same drain level.",
-        cascode("xcl2", "CL2", "nl2", variant.cascode_w["lsb2"], "1 uA, half the unary width"),
+        cascode(variant, "xcl2", "CL2", "nl2", variant.cascode_w["lsb2"], "1 uA, the unary density"),
         unit(variant, 14, 15, "nl2", "VBP"),
         unit(variant, 15, 15, "nsplit", "VBP"),
-        cascode("xcs1a", "CL1", "nsplit", split, "a quarter unit; 12 um keeps every binary step within 0.4 LSB, L = 4 keeps 0.43 V of VSD at CS 0.75 V", length),
-        cascode("xcs1b", "CL1", "nsplit", split, "second quarter of LSB1", length),
-        cascode("xcs0", "CL0", "nsplit", split, "as LSB1's", length),
-        cascode("xcsd", "CLD", "nsplit", split, "as LSB1's, the dump quarter", length),
+        cascode(variant, "xcs1a", "CL1", "nsplit", split, "a quarter unit; 12 um keeps every binary step within 0.4 LSB, "
+                "and pfet_01v8 at L = 1 sits within 0.1 V of the unary cascode's VSG", length, model),
+        cascode(variant, "xcs1b", "CL1", "nsplit", split, "second quarter of LSB1", length, model),
+        cascode(variant, "xcs0", "CL0", "nsplit", split, "as LSB1's", length, model),
+        cascode(variant, "xcsd", "CLD", "nsplit", split, "as LSB1's, the dump quarter", length, model),
     ]
     return ["CL0", "CL1", "CL2", "CLD"], lines
 
@@ -144,14 +155,14 @@ def main(variant):
     for p in range(unary):
         node = f"n{p}"
         lines.append("")
-        lines.append(cascode(f"xc{p}", f"CS{p}", node, variant.cascode_w["unary"], variant.unary_note))
+        lines.append(cascode(variant, f"xc{p}", f"CS{p}", node, variant.cascode_w["unary"], variant.unary_note))
         lines += [unit(variant, row, col, node, "VBP") for row, col in owned_units(variant, p)]
 
     lines += binary_lines
 
     lines += ["", "* cascode strip dummies, one at each end"]
     width = variant.cascode_w["unary"]
-    lines += [f"xcd_{end} VDDA VDDA VDDA VDDA {CASCODE} w={width:g} l={CASCODE_L:g} "
+    lines += [f"xcd_{end} VDDA VDDA VDDA VDDA {variant.cascode} w={width:g} l={variant.cascode_l:g} "
               f"{junctions(width)} $ unary cascode size, so the end cascodes see the same neighbours"
               for end in ("bottom", "top")]
 

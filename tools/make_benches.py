@@ -111,6 +111,10 @@ def step(variant):
 
 def wake(variant):
     top = variant.top
+    limit, step_note = "1n", []
+    if variant is not POSVID:
+        limit = "5n"
+        step_note = ["* A step limit of 5 ns gave the figures of a 1 ns limit within 0.1 % at tt in 60 % of the CPU."]
     probes = ["v(iout)", "v(clk)", "v(pd)", "v(ready)", "v(xdut.vbp)"]
     return [
         *header(f"{variant.title} wake-up: code {top} held, PD falling in mid-cycle"),
@@ -118,8 +122,9 @@ def wake(variant):
         f"* code {top} throughout",
         *code_sources(variant, [(0, top)]), "",
         "* The final value is taken at 3 us, 1.4 us past the 1.5 us point, about twenty VBP time constants.",
+        *step_note,
         f".save {' '.join(probes)}",
-        *control("tran 0.1n 3u 0 1n", "wake.dat", probes),
+        *control(f"tran 0.1n 3u 0 {limit}", "wake.dat", probes),
     ]
 
 
@@ -127,14 +132,19 @@ def walk(variant):
     codes = variant.walk
     end = FIRST_CODE_NS + PERIOD_NS * len(codes) + 52
     drives = [f"v(d{cell})" for cell in range(variant.drives)]
+    limit, step_note = "1n", []
+    if variant is not POSVID:
+        limit = "2n"
+        step_note = ["* A step limit of 2 ns moved the settled error by 0.003 LSB at tt, in 70 % of the CPU."]
     return [
         *header(f"{variant.title} code walk at 10 MS/s: {walk_summary(variant)}"),
         "* clock, PD falling in mid-cycle", CLOCK, PD_FALL, "",
         f"* code: {' '.join(str(code) for code in codes)}, one a cycle from {FIRST_CODE_NS} ns",
         *code_sources(variant, cycle_changes(codes, FIRST_CODE_NS - PERIOD_NS)), "",
+        *step_note,
         ".save v(iout) v(clk)",
         *(f".save {drive}" for drive in drives),
-        *control(f"tran 0.1n {end}n 0 1n", "walk.dat", ["v(iout)", "v(clk)", *drives]),
+        *control(f"tran 0.1n {end}n 0 {limit}", "walk.dat", ["v(iout)", "v(clk)", *drives]),
     ]
 
 
@@ -166,6 +176,12 @@ def powerdown(variant):
 def active(variant):
     top = variant.top
     codes = [top if index % 2 == 0 else 0 for index in range(13)]
+    limit = "1n"
+    step_note = ["* The step limit is 1 ns, since the default (the 0.1 ns print step) cost several times the CPU",
+                 "* for the same average."]
+    if variant is not POSVID:
+        limit = "5n"
+        step_note = ["* A step limit of 5 ns gave the average of a 1 ns limit within 0.01 % at tt in 60 % of the CPU."]
     return [
         *header(f"{variant.title} active current of VDDA, codes toggling 0 and {top} at 10 MS/s"),
         "* clock, PD falling in mid-cycle", CLOCK, PD_FALL, "",
@@ -173,16 +189,31 @@ def active(variant):
         *code_sources(variant, cycle_changes(codes)), "",
         "* ten whole cycles, from the edge at 1650 ns",
         ".save i(vdda)",
-        "* The step limit is 1 ns, since the default (the 0.1 ns print step) cost several times the CPU",
-        "* for the same average.",
-        ".tran 0.1n 2660n 0 1n",
+        *step_note,
+        f".tran 0.1n 2660n 0 {limit}",
         ".meas tran ivdda_avg avg i(vdda) from=1650.5n to=2650.5n",
         ".meas tran ivdda_ma param='-ivdda_avg*1e3'",
         ".end",
     ]
 
 
-DECKS = {"macro": macro, "step": step, "wake": wake, "walk": walk, "powerdown": powerdown, "active": active}
+def supply(variant):
+    top = variant.top
+    return [
+        f"{variant.title} full scale against VDDA, every cell on IOUT", "",
+        ".include macro.spice", "",
+        f"* code {top}, held at the drive pins",
+        "vpd pd 0 0",
+        "vready ready 0 {vddd}",
+        *(f"vd{cell} d{cell} 0 {{vddd}}" for cell in range(variant.drives)), "",
+        ".control", "save v(iout)", "set wr_singlescale", "set wr_vecnames",
+        "* warm-started sweep (benches/warm_start.ng), found on signoff's source path",
+        "unset ngbehavior", "source benches/warm_start.ng",
+        "dc vdda 1.62 1.98 0.06", "wrdata supply.dat v(iout)", ".endc", ".end",
+    ]
+
+
+DECKS = {"macro": macro, "step": step, "wake": wake, "walk": walk, "powerdown": powerdown, "active": active, "supply": supply}
 
 
 def main(variant):

@@ -20,14 +20,16 @@ class Variant:
     slot_binary: list
     rows: int
     note: str
+    binary_switch: str
 
 
 # Strip slots of the binary cells, in the array's track order after the unary cells. The slot lists
 # give the cell index (position in the D and CS lists) of each slot.
 POSVID = Variant("posvid", "Posvid", 63, ["CL0", "CL1"], [64, 63], 13,
-                 "unary by position, then LSB0 and LSB1")
+                 "unary by position, then LSB0 and LSB1", "posvid_switch")
 POSVID10 = Variant("posvid10", "Posvid10", 127, ["CL0", "CL1", "CL2", "CLD"], [129, 128, 127, 130], 27,
-                   "unary by position, then LSB0, LSB1, LSB2 and the dump quarter, whose D the benches hold low")
+                   "unary by position, then LSB0, LSB1, LSB2 and the dump quarter, whose D the benches hold low",
+                   "posvid10_lsb_switch")
 VARIANTS = {variant.name: variant for variant in (POSVID, POSVID10)}
 
 # Floorplan (doc/floorplan.rst). The switch cells stand in five columns (13 rows for Posvid's 65,
@@ -112,6 +114,13 @@ def main(variant):
     lines += ["", "* drive lines, from the logic's output stage to each driver"]
     lines += [f"cw_{drives[cell].lower()} {drives[cell]} VSS {farads(drive_length(slot))} $ {drive_length(slot):.1f} um"
               for slot, cell in enumerate(slot_cell)]
+
+    # binary cells' own switch cell
+    # Their lines are renamed here rather than built with the cell name, because the fault patch
+    # tests/faults/lsb_cascodes_swapped.patch edits the switch lines as they stand.
+    binary = {f"xsw{p}" for p in range(variant.unary, len(sources))}
+    lines = [line.replace(" posvid_switch", " " + variant.binary_switch) if line.split(" ")[0] in binary else line
+             for line in lines]
     lines += ["", f".ends {variant.name}_dac", ""]
     (SPICE / f"{variant.name}_dac.spice").write_text("\n".join(lines))
 

@@ -56,12 +56,13 @@ let cascode_vds = v(vbp) - v(xbias.sink_mid)
 let cascode_vdsat = @m.xbias.xn_cascode0.msky130_fd_pr__nfet_01v8[vdsat]
 let unit_vsd = v(vdda_load) - v(xarray.n0)
 let master_vsd = v(vdda) - v(xbias.master_mid)
+let vbc_offset_mv = (v(vbc) - v(xbias.vbc_bias)) * 1e3
 let hold_na = abs(@m.xbias.xp_hold.msky130_fd_pr__pfet_01v8[id]) / 40 * 1e9
 let iref_ua = -i(vrefsup) * 1e6
 let fullscale_error_pct = (array_ua * 1023 / 1024 / 255.75 - 1) * 100
 let ratio_error_pct = (array_ua / (25.6 * iref_ua) - 1) * 100
 print vbp_op unit_gm_over_i active_bias_ua array_ua master_ua iref_ua fullscale_error_pct ratio_error_pct
-print sink_vds sink_vdsat cascode_vds cascode_vdsat unit_vsd master_vsd hold_na
+print sink_vds sink_vdsat cascode_vds cascode_vdsat unit_vsd master_vsd vbc_offset_mv hold_na
 
 save v(vbp) v(vbc) v(xbias.ngate) v(xbias.vcn) i(vdda) i(vload) i(vcs)
 tran 2n 5u 0 5n

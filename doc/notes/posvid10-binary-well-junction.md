@@ -33,7 +33,8 @@ not a fix: the regular-Vt switches' crossing, settling and leakage have not been
 
 ## Fix
 
-None yet; the row stays in signoff/pending. The junction needs less forward bias: a switch cell for
-the binary LSBs whose switches need more VSG at their current (narrower or regular-Vt switches), so
-that CS stands higher above the output, or binary cells of more current. Either changes Posvid10's
-binary cells only and comes with the corners stage, where the dnl row at fast_hot is closed.
+The binary cells now use a switch cell of their own, posvid10_lsb_switch, whose single lvt finger
+of 0.6/1 a side needs 0.26 V of VSG at 0.25 uA, ff and 125 C. The far drain's forward bias falls
+to 0.29 V at most and its current from 57 nA to under 1 nA, and DNL at fast_hot to 0.070 and
+0.081 LSB in the two samples. The design note on Posvid10's LSB switch cell gives the choice, the
+block bench and the runs.
