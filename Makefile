@@ -13,7 +13,7 @@ GENERATED := $(foreach v,$(VARIANTS),spice/$(v)_array.spice spice/$(v)_dac.spice
 # Simulations that signoff runs at once: one for each CPU that the machine shows
 SIGNOFF_JOBS ?= $(shell nproc)
 
-.PHONY: all packages netlists generated unit sim crossings mismatch headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
+.PHONY: all packages netlists generated unit sim crossings crossings-record mismatch headroom bias-supply bias-startup switch-leak signoff plots cpu-times test clean
 .PHONY: posvid10-unit posvid10-split posvid10-bias-wake posvid10-bias-startup
 
 all: cosim netlists layout
@@ -82,6 +82,10 @@ MISMATCH_RUN = signoff sim signoff/posvid10.toml linearity --corner slow_cold,tt
 mismatch: all
 	-$(MISMATCH_RUN) --out build/mismatch/posvid10 -j $(SIGNOFF_JOBS)
 	$(PYTHON) tools/mismatch_record.py Posvid10 build/mismatch/posvid10 doc/posvid10_mismatch.rst "$(MISMATCH_RUN)"
+
+# Posvid10's crossing table in doc/, from the run folders of make crossings VARIANT=posvid10
+crossings-record:
+	$(PYTHON) tools/crossings_record.py posvid10 doc/posvid10_crossings.rst "make crossings VARIANT=posvid10"
 
 # operating points of the headroom table, at typical and slow_cold
 headroom: all

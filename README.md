@@ -314,7 +314,10 @@ On a fresh machine, from the project's root:
   tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
 `make crossings` runs every analog bench at six crossings of the specification's ranges outside
-the sign-off corners (doc/crossings.rst). `make study` runs the sequence study on the model, `make
+the sign-off corners (doc/crossings.rst), and `make crossings VARIANT=posvid10` runs Posvid10's,
+whose table `make crossings-record` writes. `make mismatch` runs Posvid10's linearity bench over ten
+fixed-seed samples at slow_cold and tt, outside CI, and writes every sample's INL and DNL to
+doc/posvid10_mismatch.rst. `make study` runs the sequence study on the model, `make
 plots` redraws the datasheet's plots from the last signoff run, and `make logic-bench` and `make
 flow` run the logic's benches and its flow outside signoff. `make headroom` prints the operating
 points of the headroom table at tt and slow_cold, `make cpu-times` the CPU time of each bench's

@@ -36,10 +36,14 @@ part of it.
    first moment: 0.80 LSB at fast_hot, sample 2 (hand copy of that wake run).
 4. The same with the tail doubled to 20 uA: 0.60 LSB in the same hand copy, no better.
 
+5. The product's bias, with the array's VBC released slowly for the held output (design note on
+   Posvid10's held excursion), and no amplifier: 1.497, 2.645 and 1.004 %/V at tt, slow_cold and
+   fast_hot (`signoff sim signoff/posvid10.toml supply --corner tt,slow_cold,fast_hot`).
+
 ## Status
 
-Open; the supply_sensitivity row of signoff/posvid10.toml stays in signoff/pending with the figure
-of the first bias, which is the one in the product. The amplifier meets the row with a factor of
+Open; the supply_sensitivity row of signoff/posvid10.toml stays in signoff/pending with the figures
+of attempt 5, which is the bias in the product. The amplifier meets the row with a factor of
 two to spare, so what remains is its start at wake: VCG has to reach its level within a few tens of
 nanoseconds of PD's fall without disturbing VBP, for example from a replica of VCN that is held in
 power-down by the reference's current, which keeps flowing there. That needs its own wake run at
