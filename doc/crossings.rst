@@ -294,3 +294,15 @@ of ``make crossings``) give each stacked device's VSD less its Vdsat, least over
 These operating points come from the same run on commit 3cde428. The x8 sink's margin is now that
 of the cascoded sink, its VDS less its Vdsat, which the cascode sets and which no longer follows
 VBP. Every stacked device keeps at least 0.08 V above its Vdsat at every crossing.
+
+Posvid10
+--------
+
+``make crossings VARIANT=posvid10`` runs Posvid10's benches at the same six crossings, on the
+configuration crossings/crossings.toml with ``-D variant=posvid10``, with two fixed-seed samples
+wherever a row asks for samples, and ``make crossings-record`` writes the table below from the run
+folders. Each cell is the worst over the samples and nominal runs of that crossing. Posvid10's
+array, bias and binary switch cells are schematics, and its switch cells and load are Posvid's,
+extracted.
+
+.. include:: posvid10_crossings.rst

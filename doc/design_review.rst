@@ -396,13 +396,15 @@ load) now runs at every corner in signoff/posvid10.toml. R32 concerns the drawn 
        time constant near 150 ns, and a keeper that holds VBP near its level in power-down from
        the reference's own 10 uA, so no large slew remains at wake. The block bench gives VBP's
        residual at 1.5 us as 0.008 to 0.056 LSB of code 1023 at the three corners. The array's
-       lvt cascodes then hold the units off in power-down alone and leak about 4 uA at fast_hot,
-       which misses the power-down row (signoff/pending; design note on Posvid10's array
-       leakage in power-down).
+       lvt cascodes then hold the units off in power-down alone. As 6/1 they leaked about 4 uA at
+       fast_hot; as 2/4 they leak 0.33 uA, and the macro's power-down row is met. At wake the
+       array's VBC is released at about 2 mV/ns, so that the cells do not dump their drain
+       charge into CS at once, which is what the output held at zero needs (design notes on
+       Posvid10's array leakage in power-down and on its held excursion).
      - ``make posvid10-bias-wake`` and ``make posvid10-bias-startup`` on the schematic at every
        corner (doc/posvid10_bias.rst); the wake and powerdown_current rows of
-       signoff/posvid10.toml. The bias has no loop but the master's own diode, so no stability
-       bench.
+       signoff/posvid10.toml, and its held_at_zero row. The bias has no loop but the master's own
+       diode and the VBC follower, so no stability bench.
    * - R31
      - The 1024-code sweep would take 7 to 15 CPU minutes a run, and a copied time-out fails
        binding rows.
@@ -469,8 +471,15 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
        warm-started (R26), so the runs on commits 88080e4 and 7b474f5 took 50.4 and 58.5 CPU
        minutes for signoff/posvid.toml and 12.2 and 11.5 for signoff/posvid_array.toml, inside
        their budgets of 60 and 25, and 177.8 and 171.1 in all with Posvid10's first circuit, under
-       200. signoff/posvid10.toml took 114.7 and 100.7 against the plan's 105, which
-       signoff/pending lists.
+       200. signoff/posvid10.toml took 114.7 and 100.7 against the plan's 105. In the corners
+       stage Posvid10's wake, walk and active decks take longer step limits (5, 2 and 5 ns, which
+       gave the same figures within 0.003 LSB and 0.01 % at tt in 60 to 70 % of the CPU), and the
+       static sweep takes up to 300 Newton iterations a point before it falls back. The binary
+       cells' own switch then made the slow_cold sweep fall back at about a third of its points,
+       and the sweep's new one-cell-a-step order made it worse: in the CI run of f26e7c0 both
+       slow_cold linearity runs of signoff/posvid10.toml reached their 60-minute time-out after
+       more than 46 CPU minutes, so that run is not green (design note on Posvid10's binary
+       switch cell; signoff/pending).
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code
@@ -480,12 +489,17 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
      - ``make switch-leak`` (0.127 and 0.116 nA a switch at the two crossings, schematic); zero_lsb
        (0.0076 and 0.0058 LSB) and model_leak_na (0.117 and 0.090 nA) of the crossing rows'
        linearity runs in CI.
+       Posvid10: its linearity bench prints zero_lsb, and its crossing rows (crossing_slow_hot_inl,
+       crossing_fast_hot_low_inl) give 0.050 and 0.039 LSB in the CI run of f26e7c0, against the 0.08 LSB
+       that the bound gives Posvid10 at code 0.
    * - R37
      - At ff, 1.62 V, 125 C the gate stood 0.4 V above CS and still leaked 3.2 nA, so a gate margin
        is no bound.
      - Medium for Posvid, high for Posvid10
      - The bound is stated in current at both crossings, and both are rows.
-     - crossing_fast_hot_low_inl and crossing_fast_hot_low_model_agreement in CI.
+     - crossing_fast_hot_low_inl and crossing_fast_hot_low_model_agreement in CI. Posvid10 has
+       both INL rows in signoff/posvid10.toml (0.222 and 0.138 LSB in the CI run of f26e7c0); their model
+       agreement rows come with Posvid10's model, which signoff/pending lists.
    * - R38
      - Neither named fix reaches the bound alone: an lvt follower with 0.1 uA of hold leaves 0.30 V
        of margin, and the hold alone would need 1.3 nA and a 0.3 us off gate.
@@ -493,7 +507,10 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
      - Both together, with the hold cut to about a quarter. The off gate holds its level before
        every edge (1.00 to 1.50 V over the corners), and the gates cross at 0.145 V or below on
        the extracted core (0.125 V at slow_cold, against the 0.15 V that R3 asks there).
-     - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row.
+     - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row. Posvid10
+       uses the same cell in its unary positions and the same driver in its binary cell, whose
+       step and powerdown rows in CI print the same figures (gates crossing at 0.137 V or below and the off gate at 0.99 V or more before each edge in
+       the CI run of f26e7c0).
    * - R39
      - The 240 pF wake budget holds for a small master, not for the 275-unit one (about 362 pF and
        as much area as the array), and a keeper that holds VBP in power-down needs a current while
@@ -505,7 +522,10 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
        from the mirror there, so IREF now sits near 0.6 to 0.7 V in power-down in place of VSS
        (doc/posvid10_bias.rst). The array's lvt cascodes then leak in power-down (R30).
      - ``make posvid10-bias-wake`` (power-down and active current of the bias, 0.23 to 0.27 uA and
-       0.34 mA) and the powerdown_current row of signoff/posvid10.toml, listed as open.
+       0.34 mA, first bias) and the powerdown_current row of signoff/posvid10.toml. The array's
+       cascodes are now lvt 2/4 and leak 2.7 nA each at fast_hot in place of 39.6, and the row is
+       met (0.693 uA at worst in the CI run of f26e7c0; design note on Posvid10's array leakage in
+       power-down).
    * - R40
      - The full scale moved 10.1 %/V with VDDA at tt (12.7 at slow_cold, 7.8 at fast_hot), because
        the x8 sink's drain is VBP, which follows VDDA.

@@ -258,50 +258,75 @@ variants, their macro harness and the d_cosim harness are written by tools/make_
 tools/make_logic_harness.py with the variant as an argument, and the linearity and post-processing
 scripts take it too.
 
-### Results at typical and over the corners
+### Results over the corners
 
-The first whole circuit of Posvid10 is schematic in its array and bias and extracted in Posvid's
-switch cells and load, with the routes estimated by tools/make_dac.py and the logic through
-d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks for,
-in the CI run of commit 9094e9d named above (the three runs before it gave the same figures), and comes
-from that circuit (signoff prints "met on the schematic" because of
-the schematic blocks and the kit's buf_1 cells).
+Posvid10's array, bias and binary switch cells are schematics in this stage, and its unary switch
+cells and load are Posvid's, extracted, with the routes estimated by tools/make_dac.py and the logic
+through d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks
+for, in the CI run of commit f26e7c0 on 2026-12-24, and comes from that circuit (signoff prints "met on
+the schematic" because of the schematic blocks and the kit's buf_1 cells).
 
 | Row | Worst figure | Where | Status |
 |---|---|---|---|
-| function_typical | 0.426 LSB | tt | met |
-| function | 0.552 LSB | fast_hot | met |
-| fullscale | 0.6022 V | tt | met |
-| inl | 0.519 LSB | fast_hot, sample 1 (tt 0.267, slow_cold 0.297) | met |
-| dnl | 0.475 LSB | fast_hot, sample 1 (tt 0.089, slow_cold 0.093) | not met, listed in signoff/pending |
-| carry_settle | 23.9 ns | fast_hot, sample 2 | met |
-| wake | 0.090 LSB | fast_hot, sample 2 | met |
+| function_typical | 0.346 LSB | tt | met |
+| function | 0.346 LSB | tt (slow_cold 0.201, fast_hot 0.301) | met |
+| fullscale | 0.6023 V | tt | met |
+| inl | 0.247 LSB | fast_hot, sample 2 (tt 0.200); slow_cold has no figure | not met: both slow_cold runs reached the bench's 60-minute time-out |
+| dnl | 0.080 LSB | tt, sample 2 (fast_hot 0.078); slow_cold has no figure | not met: as inl |
+| carry_settle | 11.2 ns | slow_cold, sample 1 | met |
+| wake | 0.349 LSB | fast_hot, sample 2 | met |
 | ready_cycles | 12 | every corner and sample | met |
-| powerdown_current | 5.21 uA | fast_hot at 125 C, sample 2 (tt 1.26, slow_cold 0.43) | not met, listed in signoff/pending |
-| active_current | 0.636 mA | tt, sample 1 | met |
+| held_at_zero | 0.295 LSB | slow_cold, sample 1 | met |
+| powerdown_current | 0.693 uA | fast_hot at 125 C, sample 2 (tt 0.357, slow_cold 0.276) | met |
+| active_current | 0.667 mA | tt, sample 1 | met |
+| supply_sensitivity | 2.645 %/V | slow_cold (tt 1.497, fast_hot 1.004) | not met, listed in signoff/pending |
+| crossing_slow_hot_inl | 0.222 LSB | ss, 1.62 V, 125 C, resistors high | met |
+| crossing_fast_hot_low_inl | 0.138 LSB | ff, 1.62 V, 125 C, resistors low | met |
 | model_agreement | no figure | the model is not built yet | listed in signoff/pending |
 | logic_bench, logic_reset | 0 and 0 | RTL in Verilator and Icarus | met |
 | flow rows | no figure | the logic's flow is not built yet | listed in signoff/pending |
-| glitch (stretch) | 4.22 pV·s | fast_hot, sample 2 | not met, gates nothing |
+| glitch (stretch) | 3.28 pV·s | fast_hot, sample 1 | not met, gates nothing; listed |
 | sfdr (stretch) | no figure | the spectrum is not built yet | gates nothing |
 
-signoff/posvid10.toml ends SIGNOFF OPEN, and its planted fault, two entries of the 8x16 table
-swapped in the RTL, is caught by the logic bench (542 failures). DNL misses at fast_hot because a
-binary cell's CS sits only 25 to 70 mV above its output, so the other switch's drain junction to
-its well leaks between the outputs at 125 C and bends the binary steps at both ends of the curve
-(design note on Posvid10's binary steps at fast_hot). Power-down misses because the keeper holds
-VBP at its level and the array's lvt cascodes alone then hold 256 units off (design note on
-Posvid10's array leakage in power-down). Other figures of the same run: code 0 sits at 0.0012 LSB
-at worst, the off gate stands 0.29 to 0.94 V above its source at full scale, the gates of the
-switch pair cross at 0.175 V or below (at slow_cold, above the 0.15 V that the plan asks there,
-which no row binds; the carry still settles within 16.2 ns there), the least cascode VSD through the carry is 0.61 V, VBP's
-residual is 0.67 LSB at READY and 0.065 LSB at 1.5 us (fast_hot), and IOUT rises by up to 8.6 LSB
-of Posvid10 while the code is held at zero (not yet a row of Posvid10; signoff/pending lists it).
+Its planted fault, two entries of the 8x16 table
+swapped in the RTL, is caught by the logic bench. Three circuit changes closed the rows that the
+first circuit missed:
 
-A Posvid10 linearity run took 5.0 to 6.2 CPU minutes at tt, 9.8 to 16.6 at slow_cold (199 to 237
-of its 1,024 points fall back to gmin stepping) and 2.5 to 3.0 at fast_hot over the two CI runs,
-and each transient run 3 to 4.3. signoff/posvid10.toml took 95.5 to 114.7 CPU minutes over the four
-runs, at the plan's 105 and not reliably inside it, which signoff/pending lists.
+- The binary cells (LSB0 to LSB2 and the dump quarter) have a switch cell of their own,
+  posvid10_lsb_switch, with Posvid's driver and a long lvt pair (1/1). At 0.25 uA and 125 C it
+  holds CS about 0.21 V above the output it steers to, so the far output's junction to the
+  well no longer leaks into the near one, and DNL at fast_hot fell from 0.475 to 0.078 LSB (design
+  note on Posvid10's binary switch cell).
+- The array's cascodes are lvt 2/4 in place of 6/1 and leak 2.7 nA each at fast_hot in place of
+  39.6, so the array's units can stay on in power-down under a keeper on VBP (design note on
+  Posvid10's array leakage in power-down).
+- The array's VBC is released at about 2 mV/ns by an nfet follower with 10 pF, while the master's
+  cascodes keep the fast diode node, so the 131 cells no longer dump their drain charge into CS at
+  once when they wake; the output held at zero fell from 8.6 to 0.30 LSB (design note on
+  Posvid10's held excursion).
+
+Other figures of the same run: code 0 sits at 0.050 LSB at worst (ss, 1.62 V, 125 C), inside the 0.08 LSB that R36's bound gives Posvid10,, the off gate stands at least
+0.373 V above its source at full scale (same crossing), the gates of the switch pair cross at 0.137 V or below,
+the least cascode VSD through the carry is 0.617 V (slow_cold), and VBP's residual is 2.84 LSB at
+READY and 0.256 LSB at 1.5 us (fast_hot). The supply row misses because VBP follows VDDA and the
+x28 sinks sit near triode under short passive cascodes. A gain-boost amplifier met it at 0.16 %/V
+but slowed the wake past its row at fast_hot, so it is not in the product (design note on
+Posvid10's supply sensitivity).
+
+The six crossings of doc/crossings.rst were run for the wake, powerdown, active and supply benches
+(`make crossings VARIANT=posvid10`, stopped before its walk and step runs). Every row holds there
+except the supply row, as at the corners, and the output held at zero at slow_hot_res_high (0.634
+LSB), which signoff/pending lists. The crossings' linearity, step and walk runs and the longer
+mismatch run (`make mismatch`) were not run in this stage:
+a slow_cold linearity run took more than 46 CPU minutes in CI, and they did not fit beside it. The sweep's
+new order, one cell a step, costs more than it saves there (design note on Posvid10's binary switch
+cell), so code order comes back next.
+
+That CI run is not green. signoff/posvid10.toml's two slow_cold linearity runs were still running
+after 46 CPU minutes and reached the bench's 60-minute time-out, so the inl and dnl rows have no
+slow_cold figure and the configuration fails, and its CPU minutes against the plan's 105 are not
+known. signoff/posvid.toml ended SIGNOFF OPEN as before. The sweep's new order is the cause (design
+note on Posvid10's binary switch cell), and code order comes back first in the next stage.
 
 ## Use
 

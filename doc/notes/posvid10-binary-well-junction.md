@@ -34,7 +34,7 @@ not a fix: the regular-Vt switches' crossing, settling and leakage have not been
 ## Fix
 
 The binary cells now use a switch cell of their own, posvid10_lsb_switch, whose single lvt finger
-of 0.6/1 a side needs 0.26 V of VSG at 0.25 uA, ff and 125 C. The far drain's forward bias falls
-to 0.29 V at most and its current from 57 nA to under 1 nA, and DNL at fast_hot to 0.070 and
-0.081 LSB in the two samples. The design note on Posvid10's LSB switch cell gives the choice, the
-block bench and the runs.
+of 1/1 a side needs 0.21 V of VSG at 0.25 uA, ff and 125 C. The far drain's forward bias falls to
+0.33 V at most and its current from 57 nA to 2.5 nA, and DNL at fast_hot to 0.078 and 0.075 LSB
+in the two samples. The design note on Posvid10's LSB switch cell gives the choice, the block
+bench and the runs.
