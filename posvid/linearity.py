@@ -71,18 +71,6 @@ def load_probes(netlist):
     return found
 
 
-def sweep_order(variant, codes):
-    """The codes in the order of the static sweep. Posvid10's sweep takes each unary level's binary codes
-    in Gray order, forwards and backwards in turn, so that every step switches exactly one cell."""
-    if not variant.gray_sweep:
-        return list(range(codes))
-    gray = [index ^ (index >> 1) for index in range(1 << variant.binary_bits)]
-    order = []
-    for level in range(codes >> variant.binary_bits):
-        order += [(level << variant.binary_bits) | bits for bits in (gray if level % 2 == 0 else gray[::-1])]
-    return order
-
-
 def drive(cell, table, level, cells=CELLS):
     """A behavioural source that gives the cell's drive at each code of the swept code voltage, and turns the
     cell on alone where the select voltage equals its index (select rests at -1, code at 0)."""
@@ -134,8 +122,6 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
     loads = [f"let {column} = {sign} * {probe}" for column, (probe, sign) in probes.items()]
     off_gate, off_source = off_probes(variant)
     drives = len(table[0])
-    order = sweep_order(variant, len(table))
-    swept = [table[code] for code in order]
     lines = [
         f"* {variant.title} static linearity" if codes else f"* {variant.title} one-hot cell currents",
         f'.include "{header}"',
@@ -156,7 +142,7 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         f"vready ready 0 {vddd:g}",
         "vcode code 0 0",
         "vselect select 0 -1",
-        *(drive(cell, swept, vddd, drives) for cell in range(drives)),
+        *(drive(cell, table, vddd, drives) for cell in range(drives)),
         "",
         "* sink on IOUT for the output characteristic, zero until then",
         "isink iout 0 0",
@@ -170,10 +156,6 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         f"source {ROOT}/benches/warm_start.ng",
     ]
     if codes:
-        if variant.gray_sweep:
-            lines += ["* The code voltage is the sweep's index; the codes follow it in the order of posvid.linearity's",
-                      "* sweep_order, one cell switching a step. In code order up to four cells switch at once, and at",
-                      "* slow_cold about a fifth of the points fell back to gmin stepping."]
         lines += [f"dc vcode 0 {len(table) - 1} 1", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
     if not with_model:
         return "\n".join(lines + [".endc", ".end"]) + "\n"
@@ -244,15 +226,11 @@ def main(variant):
 
     off_gate, off_source = off_probes(variant)
     data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)", off_gate, off_source])
-    order = sweep_order(variant, len(table))
-    if len(data["v-sweep"]) != len(order):
-        sys.exit(f"linearity: {len(data['v-sweep'])} points in linearity.dat for {len(order)} codes")
-    levels = measure.transfer(zip((order[round(index)] for index in data["v-sweep"]), data["v(iout)"]), len(table))
+    levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]), len(table))
     result = measure.linearity(levels)
     # At code 0 every cell's off switch leaks into IOUT, which is otherwise held at zero.
     zero_lsb = levels[0] / result["lsb"]
-    top = order.index(len(table) - 1)
-    off_gate_margin = data[off_gate][top] - data[off_source][top]
+    off_gate_margin = data[off_gate][-1] - data[off_source][-1]
     print(f"inl_lsb = {result['inl_lsb']:.4f}")
     print(f"dnl_lsb = {result['dnl_lsb']:.4f}")
     print(f"inl_code = {result['inl_code']}")

@@ -15,11 +15,6 @@ class Variant:
     first_cell: int
     walk: tuple
     benches: str
-    gray_sweep: bool = False
-
-    @property
-    def binary_bits(self):
-        return LOGIC[self.name].binary_bits
 
     @property
     def bits(self):
@@ -64,7 +59,6 @@ POSVID10 = Variant(
     first_cell=84,
     walk=(0, 1, 2, 4, 7, 8, 100, 230, 350, 480, 511, 512, 620, 750, 880, 1010, 1016, 1023),
     benches="benches/posvid10",
-    gray_sweep=True,
 )
 
 VARIANTS = {variant.name: variant for variant in (POSVID, POSVID10)}

@@ -98,19 +98,3 @@ def test_posvid10_harness_lists_the_wrapper_outputs_msb_first():
     assert drives == [str(cell) for cell in range(130)]
     assert '"$ROOT/build/cosim/posvid10_logic_cosim.so"' in text
 
-
-def test_gray_sweep_switches_one_cell_a_step():
-    from posvid import linearity, variant
-
-    table = cell_table(ROOT, variant="posvid10")
-    order = linearity.sweep_order(variant.POSVID10, len(table))
-    assert sorted(order) == list(range(1024))
-    assert order[0] == 0
-    for before, after in zip(order, order[1:]):
-        assert sum(a != b for a, b in zip(table[before], table[after])) == 1
-
-
-def test_posvid_sweep_keeps_code_order():
-    from posvid import linearity, variant
-
-    assert linearity.sweep_order(variant.POSVID, 256) == list(range(256))
