@@ -326,7 +326,8 @@ That CI run is not green. signoff/posvid10.toml's two slow_cold linearity runs w
 after 46 CPU minutes and reached the bench's 60-minute time-out, so the inl and dnl rows have no
 slow_cold figure and the configuration fails, and its CPU minutes against the plan's 105 are not
 known. signoff/posvid.toml ended SIGNOFF OPEN as before and signoff/posvid_array.toml SIGNOFF PASS. The run took 4946 s of wall time on 8 CPUs, beside the crossing runs, and 179.4 CPU minutes: 81.3 for signoff/posvid.toml (over its 60; the sweep's 300 iterations a point are the first suspect, not yet checked), 82.6 for signoff/posvid10.toml up to its time-outs, and 14.8 for signoff/posvid_array.toml. The sweep's new order is the cause (design
-note on Posvid10's binary switch cell), and code order comes back first in the next stage.
+note on Posvid10's binary switch cell); commit 753acff takes it back to code order, with no CI run
+on it yet.
 
 ## Use
 

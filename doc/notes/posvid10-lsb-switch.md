@@ -160,5 +160,5 @@ was meant to cut the fallbacks at slow_cold, but with the 1/1 cell it does the o
 start-up file, fell back 5 times in 80.5 s in that order and 2 times in 43.5 s in code order. An
 earlier comparison, with the 0.6/1 pair and the bias of that moment, gave 14 fallbacks in 270 s for
 the ss, 1.62 V, 125 C crossing in Gray order, with no code-order run of the same tree to set
-against it. The order is in the CI run of commit f26e7c0, and going back to code order is the
-next change to the sweep.
+against it. The order is in the CI run of commit f26e7c0; commit 753acff takes the sweep back to code order,
+and no CI has run on it yet.
