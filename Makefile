@@ -66,7 +66,7 @@ sim: all
 # Crossings of the supply, temperature, process and resistor ranges outside the sign-off corners,
 # each bench with two fixed-seed mismatch samples where a row asks for any (results in
 # doc/crossings.rst); make crossings VARIANT=posvid10 runs Posvid10's. The headroom table is Posvid's.
-CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_res_high,fast_cold_res_low,vdda_low_vddd_high,vdda_high_vddd_low
+CROSSINGS := slow_cold_high,fast_hot_low,slow_hot_res_high,fast_cold_res_low,vdda_low_vddd_high,vdda_high_vddd_low,fast_hot_low_res_high,fast_hot_res_high,slow_cold_res_low,slow_hot_res_low
 VARIANT ?= posvid
 
 crossings: all

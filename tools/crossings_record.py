@@ -12,7 +12,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CROSSINGS = ["slow_cold_high", "fast_hot_low", "slow_hot_res_high", "fast_cold_res_low",
-             "vdda_low_vddd_high", "vdda_high_vddd_low"]
+             "vdda_low_vddd_high", "vdda_high_vddd_low", "fast_hot_low_res_high", "fast_hot_res_high",
+             "slow_cold_res_low", "slow_hot_res_low"]
 BENCHES = ["linearity", "step", "wake", "walk", "powerdown", "active", "supply"]
 
 # printed figures that no row judges, worst over the samples: (bench, figure, heading, larger is worse)
