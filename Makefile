@@ -83,9 +83,9 @@ mismatch: all
 	-$(MISMATCH_RUN) --out build/mismatch/posvid10 -j $(SIGNOFF_JOBS)
 	$(PYTHON) tools/mismatch_record.py Posvid10 build/mismatch/posvid10 doc/posvid10_mismatch.rst "$(MISMATCH_RUN)"
 
-# Posvid10's crossing table in doc/, from the run folders of make crossings VARIANT=posvid10
+# a variant's crossing table in doc/, from the run folders of make crossings VARIANT=...
 crossings-record:
-	$(PYTHON) tools/crossings_record.py posvid10 doc/posvid10_crossings.rst "make crossings VARIANT=posvid10"
+	$(PYTHON) tools/crossings_record.py $(VARIANT) doc/$(VARIANT)_crossings.rst "make crossings VARIANT=$(VARIANT)"
 
 # operating points of the headroom table, at typical and slow_cold
 headroom: all
@@ -100,12 +100,13 @@ bias-supply: all
 bias-startup: all
 	signoff sim signoff/posvid.toml bias_startup --corner tt,slow_cold,fast_hot --schematic
 
-# The off switch's leakage at slow_cold and at both hot low-supply crossings, each at its full scale
-# (from the linearity runs of the crossing rows)
+# The off switch's leakage at slow_cold and at the hot low-supply crossings, each at its full scale
+# (from the linearity runs of the crossing rows), and what a cell on the low output takes from the high one
 switch-leak: all
 	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at full_scale=0.66 --schematic
 	signoff sim signoff/posvid.toml switch_leak --corner slow_cold --at temp=125 --schematic
 	signoff sim signoff/posvid.toml switch_leak --corner fast_hot --at vdd=1.62 --at full_scale=0.56 --schematic
+	signoff sim signoff/posvid.toml switch_leak --corner fast_hot_low_res_high --at full_scale=0.73 --schematic
 
 # Posvid10's block benches: the unit's spread, the binary split, and the wake bias
 posvid10-unit: all

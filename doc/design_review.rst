@@ -40,8 +40,9 @@ The plan
      - The on switch is saturated while IOUT is below \|Vth\| + Vov, so CS sits at 0.75 to
        0.85 V at slow_cold and the headroom margin was 0 to 0.12 V.
      - Degrades margin, risks inl at slow_cold
-     - Each cell's switch pair is pfet_01v8_lvt, W/L = 4/0.35, with its body on CS (its own
-       n-well).
+     - Each cell's switch pair is pfet_01v8_lvt, W/L = 4/0.35. Its body is on VDDA in the
+       driver's n-well (R46), which puts CS 72 mV higher at slow_cold and full scale than a body
+       on CS.
      - The same headroom bench at codes 4, 128 and 255. At code 255 and slow_cold the on switch
        is in triode (negative margin), as expected with IOUT at 0.63 V; the unit and cascode stay
        saturated there.
@@ -207,8 +208,7 @@ The drawn array
        array's edge to the switch row, about 40 % of the CS node.
      - Degrades margin
      - posvid_dac keeps an estimate of every route that no drawn block holds. Since R32 each CS
-       and CL line has its own, from its length in the floorplan (2.2 to 12.2 fF), plus 7.4 fF for
-       its switch well's edge.
+       and CL line has its own, from its length in the floorplan (2.2 to 12.2 fF).
      - The step bench in CI, on the extracted core with the route estimates in place.
 
 The drawn and extracted design
@@ -246,10 +246,9 @@ assumption to state.
        model leaves out. The model's own agreement runs show the same feed across the outputs at
        fast_hot (design note on the model's output conductance).
      - Minor
-     - None: the wells on CS are R2's headroom fix. The effect is inside every transistor figure
-       of linearity, and it is the 0.01 to 0.018 LSB that the model leaves out at fast_hot.
-     - The linearity rows at fast_hot in CI, and linearity at slow_hot_res_high among the
-       crossing runs (INL 0.19 LSB there).
+     - Fixed under R46: the switch pair's body is on VDDA, so its drain junctions stay reverse
+       biased.
+     - The linearity rows at fast_hot in CI, crossing_slow_hot_inl and the rows of R46.
    * - R21
      - In power-down the IREF clamp sinks the reference's 10 uA to VSS. The powerdown row is met
        because the testbench feeds IREF from a supply of its own, as the plan puts it. If the
@@ -292,8 +291,7 @@ the wake, the step and the linearity sweep. Six findings.
        through the off IOUT switch.
      - Minor for the rail's loop, but the output is specified as held at zero
      - posvid_load holds IOUT at VSS until READY: an nfet_01v8 shunt gated by READY inverted on
-       VDDA, so posvid_dac and posvid_load gain a READY port. The switch wells stay on CS, so R2's
-       headroom is kept. The shunt was one finger of 4/0.15 (about 150 Ohm at tt), which let the
+       VDDA, so posvid_dac and posvid_load gain a READY port. The shunt was one finger of 4/0.15 (about 150 Ohm at tt), which let the
        output reach 0.86 LSB at the ss, 1.62 V, 125 C, resistors-high crossing; it is now three
        fingers (12/0.15, about 64 Ohm at tt), which leak about 1.2 nA at fast_hot, 0.0012 LSB.
      - The held_at_zero row of signoff/posvid.toml (at most 0.5 LSB, every corner, two samples),
@@ -303,10 +301,10 @@ the wake, the step and the linearity sweep. Six findings.
      - The switch wells on CS had no junction to the substrate in any netlist: about 9 to 10 fF on
        every CS node by the kit's well diode.
      - Minor
-     - The drawn cell's extraction carries the well's area capacitance, 1.22 fF of the 1.55 fF
-       that CS has to VSS inside the cell (10.18 um² at 0.12 fF/um²). Magic gives no sidewall
-       term, so posvid_dac adds 7.4 fF on every CS node for the well's 12.8 um of edge at the
-       kit's 0.58 fF/um. The schematic has no diode instance, which LVS would find missing.
+     - Since R46 the pair sits in the driver's n-well on VDDA and CS has no well. Posvid10's
+       binary cells keep a well on CS, and posvid10_dac adds 7.4 fF on their CL lines for its
+       12.8 um of edge at the kit's 0.58 fF/um, which Magic's extraction leaves out. No schematic
+       has a diode instance, which LVS would find missing.
      - build/extracted/posvid_switch.spice from ``signoff extract``; the step and wake rows at
        slow_cold and fast_hot in CI.
    * - R24
@@ -432,7 +430,8 @@ The drawn core, and the repair of the switch cell and the bias
 
 The landed core with every leaf drawn was read once more (R33, R34, R40), and the plan for the
 stages after it was reviewed twice, once as a whole (R35 to R39) and once for the supply-sensitivity
-fix (R41 to R45). R39 concerns Posvid10's bias.
+fix (R41 to R45). R39 concerns Posvid10's bias. R46 came from a crossing of the passives against the
+transistors.
 
 .. list-table::
    :header-rows: 1
@@ -567,3 +566,9 @@ fix (R41 to R45). R39 concerns Posvid10's bias.
      - The row's figure is the larger of the endpoint slope and the steepest 60 mV step, over the
        full scale at the corner's own VDDA, with VDDD at the corner's value.
      - The supply_sensitivity row; tests/test_measure.py tests the measurement.
+   * - R46
+     - ff, 1.62 V, 125 C, resistors high: the off switch's drain, forward biased into its well on
+       CS, gave INL 0.83 and DNL 0.72 LSB.
+     - Blocks inl, dnl there
+     - The switch pair's body is on VDDA.
+     - crossing_fast_hot_low_res_high_inl and _dnl in CI.

@@ -66,9 +66,10 @@ Routes
      - 30
      - 6
 
-Every CS node also carries 7.4 fF for the edge of its switch well. Magic extracts the well's area
-capacitance (1.2 fF for the 10.2 um² well) but not its sidewall, which is 12.8 um of edge at the
-kit's 0.58 fF/um.
+The switch pair shares the driver's n-well on VDDA, so a CS node has no well of its own and carries
+only its route and the junctions that the cell's extraction gives. Posvid10's binary cells keep their
+pair in a well on CS, and each of their CL lines carries 7.4 fF more for that well's 12.8 um of edge
+at the kit's 0.58 fF/um, which no extraction gives.
 
 Area
 ----

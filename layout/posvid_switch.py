@@ -12,7 +12,8 @@ WIDTH = 8.4
 
 SD = 0.29
 
-# inverter pfet, and the CS well at the n-well spacing above its well
+# inverter pfet, and above it the switch pair in the same n-well on VDDA, with the output straps
+# and the switch gates' contacts between them
 INVP_Y = 4.2
 SWITCH_Y = INVP_Y + 2.5
 HEIGHT = SWITCH_Y + 3.3
@@ -49,7 +50,7 @@ VDDA_TAP_X = (CENTRE + 0.63, CENTRE + 1.04)
 SWITCH_L = 0.35
 SWITCH_W = 2.0
 SWITCH_LEFT = CENTRE - (5 * SD + 4 * SWITCH_L) / 2
-SWITCH_TAP_Y = (SWITCH_Y + 2.4, SWITCH_Y + 2.81)
+SWITCH_BAR_Y = (SWITCH_Y + 2.4, SWITCH_Y + 2.81)
 SWITCH_CONTACT_X = SWITCH_LEFT - 0.025
 
 drawing = Drawing("posvid_switch")
@@ -201,7 +202,7 @@ def buffer(side, drain_strap):
 
     source = SWITCH_LEFT + SD / 2 - 0.005
     contact_strip(side, source, SWITCH_Y, SWITCH_Y + SWITCH_W, True, "high")
-    side.box("met1", source - 0.115, SWITCH_Y + 1.8, source + 0.115, SWITCH_TAP_Y[0])
+    side.box("met1", source - 0.115, SWITCH_Y + 1.8, source + 0.115, SWITCH_BAR_Y[0])
 
 
 left = Side(False)
@@ -260,27 +261,21 @@ box("nsdm", CENTRE + 0.46, INVP_Y - 0.125, VDDA_TAP_X[1] + 0.125, INVP_Y + 0.965
 tap_x = sum(VDDA_TAP_X) / 2
 contact_strip(centre, tap_x, INVP_Y, INVP_Y + 0.84, True)
 via1(tap_x, sum(VDDA) / 2)
-box("nwell", INVP_X - 0.18, INVP_Y - 0.18, VDDA_TAP_X[1] + 0.18, INVP_Y + 1.02)
 
 
-# switch well on CS
+# switch pair, in the inverter's n-well, whose tap ties it to VDDA
 
 switch_right = WIDTH - SWITCH_LEFT
 box("diff", SWITCH_LEFT, SWITCH_Y, switch_right, SWITCH_Y + SWITCH_W)
 box("psdm", SWITCH_LEFT - 0.125, SWITCH_Y - 0.125, switch_right + 0.125, SWITCH_Y + SWITCH_W + 0.125)
 box("lvtn", SWITCH_LEFT - 0.18, SWITCH_Y - 0.18, switch_right + 0.18, SWITCH_Y + SWITCH_W + 0.18)
 contact_strip(centre, CENTRE, SWITCH_Y, SWITCH_Y + SWITCH_W, True, "high")
-box("met1", CENTRE - 0.115, SWITCH_Y + 1.8, CENTRE + 0.115, SWITCH_TAP_Y[0])
+box("met1", CENTRE - 0.115, SWITCH_Y + 1.8, CENTRE + 0.115, SWITCH_BAR_Y[0])
 
-tap_left, tap_right = SWITCH_LEFT + 0.025, switch_right - 0.025
-box("tap", tap_left, SWITCH_TAP_Y[0], tap_right, SWITCH_TAP_Y[1])
-box("nsdm", tap_left - 0.125, SWITCH_TAP_Y[0] - 0.125, tap_right + 0.125, SWITCH_TAP_Y[1] + 0.125)
-tap_y = sum(SWITCH_TAP_Y) / 2
-first, last = cut_row(["licon", "mcon"], tap_left + 0.12, tap_right - 0.12, tap_y)
-box("li", first - 0.08, tap_y - CUT / 2, last + 0.08, tap_y + CUT / 2)
-box("met1", SWITCH_LEFT + 0.025, SWITCH_TAP_Y[0] - 0.05, switch_right - 0.025, SWITCH_TAP_Y[1] + 0.05)
-box("met1", CENTRE - 0.15, SWITCH_TAP_Y[1], CENTRE + 0.15, HEIGHT)
+# the three source columns meet on a met1 bar above the pair, which runs up to the CS pin
+box("met1", SWITCH_LEFT + 0.025, SWITCH_BAR_Y[0] - 0.05, switch_right - 0.025, SWITCH_BAR_Y[1] + 0.05)
+box("met1", CENTRE - 0.15, SWITCH_BAR_Y[1], CENTRE + 0.15, HEIGHT)
 label("met1", CENTRE, HEIGHT - 0.15, "CS")
-box("nwell", SWITCH_LEFT - 0.18, SWITCH_Y - 0.18, switch_right + 0.18, SWITCH_TAP_Y[1] + 0.18)
+box("nwell", SWITCH_LEFT - 0.18, INVP_Y - 0.18, switch_right + 0.18, SWITCH_Y + SWITCH_W + 0.18)
 
 drawing.write(sys.argv[1])

@@ -28,8 +28,13 @@ def off_probes(variant):
     return f"v(xdut.xsw{variant.first_cell}.gb)", f"v(xdut.cs{variant.first_cell})"
 
 
-# The one-hot sweep's step in select; the model reads its whole steps alone
-SELECT_STEP = 0.5
+# Both sweeps step by half a code (or cell), and the measurements read the whole steps alone. ngspice's
+# DC sweep starts each point from a linear extrapolation of the two before it, so a point that follows
+# a change of the drives starts as far beyond the last solution as that change went. In the code sweep
+# each code is held for two points and the drives change between the second and the next code, which
+# then starts from the last solution itself. In the one-hot sweep the next cell turns on at the half
+# step and the cell before it turns off at the whole step, so every point changes one drive.
+SWEEP_STEP = 0.5
 
 # Output characteristic: every cell on IOUT while a sink draws 0 to 225 uA of their current away
 SINK_STOP = 225e-6
@@ -72,16 +77,17 @@ def load_probes(netlist):
 
 
 def drive(cell, table, level, cells=CELLS):
-    """A behavioural source that gives the cell's drive at each code of the swept code voltage, and turns the
-    cell on alone where the select voltage equals its index (select rests at -1, code at 0)."""
+    """A behavioural source that gives the cell's drive at each code of the swept code voltage, changing a
+    quarter code before the code, and turns the cell on from three quarters before its index in the select
+    voltage to three quarters after it, so that it is on alone at its index (select rests at -1, code at 0)."""
     codes = len(table)
     points = [(-1.0, table[0][cell])]
     for code in range(1, codes):
         if table[code][cell] != table[code - 1][cell]:
-            points += [(code - 0.51, table[code - 1][cell]), (code - 0.49, table[code][cell])]
+            points += [(code - 0.26, table[code - 1][cell]), (code - 0.24, table[code][cell])]
     points.append((float(codes), table[codes - 1][cell]))
     pairs = ", ".join(f"{x:g}, {level * bit:g}" for x, bit in points)
-    alone = [(-2, 0), (cell - 0.51, 0), (cell - 0.49, 1), (cell + 0.49, 1), (cell + 0.51, 0), (cells + 1, 0)]
+    alone = [(-2, 0), (cell - 0.76, 0), (cell - 0.74, 1), (cell + 0.74, 1), (cell + 0.76, 0), (cells + 1, 0)]
     bump = ", ".join(f"{x:g}, {level * bit:g}" for x, bit in alone)
     return f"bd{cell} d{cell} 0 v = pwl(v(code), {pairs}) + pwl(v(select), {bump})"
 
@@ -135,7 +141,8 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         "* initial voltages rarely converged there, and skipping it cut the code sweep's CPU by a quarter at slow_cold.",
         "* 300 Newton iterations a point in place of 50 took Posvid10's fallbacks at slow_cold from 182 to 69 and",
         "* its CPU from 594 to 485 s, with the same levels within 0.001 LSB; 1000 iterations took longer again.",
-        ".option noopiter itl2=300",
+        "* Posvid's points that fall back do so at 30 iterations as at 300, so it keeps ngspice's 50.",
+        f".option noopiter itl2={variant.sweep_iterations}",
         "",
         "* power-down released and READY high, code and one-hot select as swept voltages",
         "vpd pd 0 0",
@@ -156,14 +163,11 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         f"source {ROOT}/benches/warm_start.ng",
     ]
     if codes:
-        lines += [f"dc vcode 0 {len(table) - 1} 1", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
+        lines += [f"dc vcode 0 {len(table) - 1} {SWEEP_STEP:g}", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
     if not with_model:
         return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [
-        "* The one-hot sweep steps by half a cell: the points between cells, with two drives at mid-level, lead",
-        "* Newton's warm start from one cell to the next (in steps of one cell 50 of 66 points fell back to",
-        "* gmin stepping at slow_cold, in half steps one). Only the whole steps are read.",
-        f"dc vselect -1 {CELLS - 1} {SELECT_STEP:g}",
+        f"dc vselect -1 {CELLS - 1} {SWEEP_STEP:g}",
         *loads,
         f"wrdata onehot.dat v(iout) v(ioutb) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         "alter vcode dc = 255",
@@ -193,7 +197,7 @@ def simulate(folder, text, outputs, name="linearity.sp"):
 
 
 def whole_steps(columns):
-    """The one-hot table's rows at whole values of select, where one cell alone is on IOUT."""
+    """A sweep's rows at whole values of the swept voltage: each code, or each cell alone on IOUT."""
     keep = [abs(value - round(value)) < 1e-6 for value in columns[model.SELECT]]
     return {name: [value for value, kept in zip(values, keep) if kept] for name, values in columns.items()}
 
@@ -225,8 +229,8 @@ def main(variant):
     cpu = simulate(folder, text, outputs)
 
     off_gate, off_source = off_probes(variant)
-    data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)", off_gate, off_source])
-    levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]), len(table))
+    data = whole_steps(waveform.read_table(folder / "linearity.dat", [model.SELECT, "v(iout)", off_gate, off_source]))
+    levels = measure.transfer(zip((round(code) for code in data[model.SELECT]), data["v(iout)"]), len(table))
     result = measure.linearity(levels)
     # At code 0 every cell's off switch leaks into IOUT, which is otherwise held at zero.
     zero_lsb = levels[0] / result["lsb"]

@@ -15,6 +15,7 @@ class Variant:
     first_cell: int
     walk: tuple
     benches: str
+    sweep_iterations: int
 
     @property
     def bits(self):
@@ -37,6 +38,7 @@ class Variant:
 
 # carry_cell: the unary cell that the major carry turns on (rank 64 of Posvid, 64 of Posvid10's 128)
 # first_cell: the cell of rank 1, whose IOUTB switch is off at full scale
+# sweep_iterations: Newton iterations a point of the static sweeps before gmin stepping takes over
 POSVID = Variant(
     name="posvid",
     title="Posvid",
@@ -46,6 +48,7 @@ POSVID = Variant(
     first_cell=42,
     walk=(0, 1, 2, 4, 21, 50, 81, 114, 127, 128, 146, 179, 210, 243, 252, 255),
     benches="benches",
+    sweep_iterations=50,
 )
 
 # Posvid10's walk takes every binary bit and carry, a code in each of the eight row groups of 128,
@@ -59,6 +62,7 @@ POSVID10 = Variant(
     first_cell=84,
     walk=(0, 1, 2, 4, 7, 8, 100, 230, 350, 480, 511, 512, 620, 750, 880, 1010, 1016, 1023),
     benches="benches/posvid10",
+    sweep_iterations=300,
 )
 
 VARIANTS = {variant.name: variant for variant in (POSVID, POSVID10)}

@@ -22,13 +22,16 @@ xupb VDDA D GB VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xdnb GB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the A pull-down
 xhdb GB VHOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the A hold sink
 
-* switch pair, own n-well on CS
-* Each switch is two fingers of 2 um around a shared drain, which has half the junction area of a
-* single 4 um finger and almost no outer sidewall. That junction to the well couples CS into the
-* output when the cell wakes. Each finger carries half of the shared drain.
-xswa1 IOUT GA CS CS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ lvt, 4 um in all at 4 uA keeps CS near 0.7 V at slow_cold
-xswa2 IOUT GA CS CS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ second finger
-xswb1 IOUTB GB CS CS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ matches the IOUT switch
-xswb2 IOUTB GB CS CS sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ second finger
+* switch pair, in the driver's n-well on VDDA
+* The well sits on VDDA, not on CS. A cell steered to the low output holds CS only one VSG above it
+* (0.09 V at ff and 125 C), so on a well tied to CS the other switch's drain, on the high output at
+* up to 0.73 V, would be forward biased into it and pass current between the outputs. On VDDA every
+* junction stays reverse biased, at the cost of about 70 mV more CS at slow_cold and full scale.
+* Each switch is two fingers of 2 um around a shared drain, which keeps the drain's junction small.
+* Each finger carries half of the shared drain.
+xswa1 IOUT GA CS VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ lvt, 4 um in all at 4 uA keeps CS near 0.79 V at slow_cold
+xswa2 IOUT GA CS VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ second finger
+xswb1 IOUTB GB CS VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ matches the IOUT switch
+xswb2 IOUTB GB CS VDDA sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.29 as=0.58 pd=2.29 ps=4.58 $ second finger
 
 .ends posvid_switch

@@ -31,12 +31,14 @@ ROWS = [
     ("model_agreement", "Model's worst INL less the transistors'", "model against extracted core"),
     ("model_inl", "Model's worst INL, nominal, tt", "model"),
     ("supply_sensitivity", "Full scale against VDDA, code 255", "extracted core"),
-    ("crossing_slow_hot_inl", "Endpoint INL, ss, 1.62 V, 125 C", "extracted core"),
-    ("crossing_slow_hot_model_agreement", "Model against transistors, ss, 1.62 V, 125 C",
+    ("crossing_slow_hot_inl", "Endpoint INL, ss, 1.62 V, 125 C, resistors high", "extracted core"),
+    ("crossing_slow_hot_model_agreement", "Model against transistors, ss, 1.62 V, 125 C, resistors high",
      "model against extracted core"),
-    ("crossing_fast_hot_low_inl", "Endpoint INL, ff, 1.62 V, 125 C", "extracted core"),
-    ("crossing_fast_hot_low_model_agreement", "Model against transistors, ff, 1.62 V, 125 C",
+    ("crossing_fast_hot_low_inl", "Endpoint INL, ff, 1.62 V, 125 C, resistors low", "extracted core"),
+    ("crossing_fast_hot_low_model_agreement", "Model against transistors, ff, 1.62 V, 125 C, resistors low",
      "model against extracted core"),
+    ("crossing_fast_hot_low_res_high_inl", "Endpoint INL, ff, 1.62 V, 125 C, resistors high", "extracted core"),
+    ("crossing_fast_hot_low_res_high_dnl", "DNL, ff, 1.62 V, 125 C, resistors high", "extracted core"),
     ("sfdr", "SFDR, 1 MHz tone at 10 MS/s (stretch)", "model"),
     ("logic_bench", "Logic bench failures", "RTL and synthesised netlist"),
     ("logic_reset", "Unknown outputs after reset", "RTL and synthesised netlist"),
@@ -52,7 +54,8 @@ ROWS = [
 
 # Rows judged at a crossing of the ranges, which has no tt run
 CROSSING_ROWS = {"crossing_slow_hot_inl", "crossing_slow_hot_model_agreement", "crossing_fast_hot_low_inl",
-                 "crossing_fast_hot_low_model_agreement"}
+                 "crossing_fast_hot_low_model_agreement", "crossing_fast_hot_low_res_high_inl",
+                 "crossing_fast_hot_low_res_high_dnl"}
 
 
 def number(value):

@@ -61,9 +61,11 @@ def routes(variant):
         "VBC": (100, "from the bias block to the array's VBC strap"),
     }
 
-# Magic gives the switch cell's n-well on CS its area capacitance only (1.2 fF). Its edge junction
-# to the substrate, 12.8 um at the kit's 0.58 fF/um, is added here so that every CS node carries it.
-WELL_EDGE = ("7.4f", "edge of the switch well on CS, which the cell's extraction leaves out")
+# posvid10_lsb_switch keeps its switch pair in an n-well on CS, whose edge junction to the substrate
+# (12.8 um at the kit's 0.58 fF/um) no extraction carries, so it is added on each of its CS nodes.
+# posvid_switch has its pair in the n-well on VDDA.
+WELL_ON_CS = {"posvid10_lsb_switch"}
+WELL_EDGE = ("7.4f", "edge of the switch well on CS")
 
 
 def source_length(slot):
@@ -109,8 +111,9 @@ def main(variant):
     lines += ["", "* CS and CL lines, from the cascode strip's pins to the switch columns"]
     lines += [f"cw_{sources[cell].lower()} {sources[cell]} VSS {farads(source_length(slot))} $ {source_length(slot):.1f} um"
               for slot, cell in enumerate(slot_cell)]
-    lines += ["", f"* {WELL_EDGE[1]}"]
-    lines += [f"cwell_{net.lower()} {net} VSS {WELL_EDGE[0]}" for net in sources]
+    if variant.binary_switch in WELL_ON_CS:
+        lines += ["", f"* {WELL_EDGE[1]} of the binary cells"]
+        lines += [f"cwell_{net.lower()} {net} VSS {WELL_EDGE[0]}" for net in variant.binary]
     lines += ["", "* drive lines, from the logic's output stage to each driver"]
     lines += [f"cw_{drives[cell].lower()} {drives[cell]} VSS {farads(drive_length(slot))} $ {drive_length(slot):.1f} um"
               for slot, cell in enumerate(slot_cell)]

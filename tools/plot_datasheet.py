@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 import numpy  # noqa: E402
 
 from posvid import measure, spectrum, waveform  # noqa: E402
+from posvid.linearity import whole_steps  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = {"tt": "tab:blue", "slow_cold": "tab:orange", "fast_hot": "tab:red"}
@@ -44,7 +45,7 @@ def linearity():
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True)
     for corner, colour in CORNERS.items():
         for number, folder in enumerate(runs("linearity", corner)):
-            data = waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)"])
+            data = whole_steps(waveform.read_table(folder / "linearity.dat", ["v-sweep", "v(iout)"]))
             levels = measure.transfer(zip((round(code) for code in data["v-sweep"]), data["v(iout)"]))
             result = measure.linearity(levels)
             label = corner if number == 0 else None

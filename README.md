@@ -56,8 +56,15 @@ VHOLD sets the high level of the driver buffers. Without a load, an NMOS followe
 its gate in subthreshold for microseconds, and the off gate crept up to VDDA. Each buffer output
 therefore has a sink of about 25 nA on VHOLD, which the bias block turns off in power-down. The
 followers are lvt devices, so the off gate stands at least 0.35 V above its switch's source at the
-hot low-supply crossings, where each off switch leaks about 0.1 nA into the other output (design
-note on the off switch's leakage).
+hot low-supply crossings (design note on the off switch's leakage).
+
+The switch pair has its body on VDDA and shares the n-well of the driver's inverter. A cell steered
+to the low output holds CS only one VSG above it, 0.09 V for LSB0 at ff and 125 C, while the other
+switch's drain sits on the high output, up to 0.73 V with the resistors high. On a well tied to CS
+that drain was forward biased and fed the low output from the high one, which gave 0.83 LSB of INL
+at ff, 1.62 V, 125 C with the resistors high. On VDDA every junction of the pair stays reverse
+biased, and at most 0.06 nA passes through a cell's off side between the outputs there (`make
+switch-leak`, schematic; design note on the switch's drain junction).
 
 The bias block's x8 NMOS mirror is a wide-swing cascode, so that the full scale follows VDDA
 far less. VBP, the sinks' output, sits one master VSG below VDDA and moved the full scale by
@@ -113,7 +120,7 @@ extracted blocks.
 |---|---|---|
 | posvid_array | 129.2 x 142.8 | 256 units on a 16x16 grid at 6.25 um by 8.12 um, one orientation, a tap in every unit, a ring of 68 dummies; quad p = 8r + c at grid rows 2r, 2r + 1 and columns 2c, 2c + 1; 65 lvt cascodes in a strip on the left with the CS and CL pins on its outer edge |
 | posvid_bias | 85.1 x 122.0 | 80 master units and the hold unit drawn as the array's units, in a 9x9 grid inside a dummy ring; 20 master cascodes in a strip; the diode, x8 sink and VBC branch as 40 interdigitated fingers of 5/2 on a common centroid, with a dummy at each end of both rows; below them the nine mirror cascodes as two rows of 10/2 fingers with the input cascode in the middle of each; 40 hold diodes in four rows |
-| posvid_switch | 8.4 x 10.0 | the lvt switch pair in its own n-well on CS, each switch two fingers around a shared drain and the two mirrored; straps at fixed heights so that cells abut; GA and GB within 0.04 fF |
+| posvid_switch | 8.4 x 10.0 | the lvt switch pair in the inverter's n-well on VDDA, each switch two fingers around a shared drain and the two mirrored; straps at fixed heights so that cells abut; GA and GB within 0.04 fF |
 | posvid_load | 13.1 x 14.9 | the two resistors side by side with a dummy poly strip at each side; the READY inverter and the shunt beside them |
 
 | posvid_array | posvid_bias | posvid_switch | posvid_load |
@@ -339,9 +346,9 @@ On a fresh machine, from the project's root:
   d_cosim library, the generated netlists and the four blocks' GDS from source, runs the unit
   tests, runs `signoff run` on each configuration in signoff/, and prints signoff/pending.
 
-`make crossings` runs every analog bench at six crossings of the specification's ranges outside
-the sign-off corners (doc/crossings.rst), and `make crossings VARIANT=posvid10` runs Posvid10's,
-whose table `make crossings-record` writes. `make mismatch` runs Posvid10's linearity bench over ten
+`make crossings` runs every analog bench at ten crossings of the specification's ranges outside
+the sign-off corners (doc/crossings.rst), and `make crossings VARIANT=posvid10` runs Posvid10's;
+`make crossings-record`, with the same `VARIANT`, writes the variant's table from those runs. `make mismatch` runs Posvid10's linearity bench over ten
 fixed-seed samples at slow_cold and tt, outside CI, and writes every sample's INL and DNL to
 doc/posvid10_mismatch.rst. `make study` runs the sequence study on the model, `make
 plots` redraws the datasheet's plots from the last signoff run, and `make logic-bench` and `make
@@ -350,8 +357,8 @@ points of the headroom table at tt and slow_cold, `make cpu-times` the CPU time 
 runs at tt in the last signoff run, and `make layout-picture` redraws the pictures of the four
 blocks. `make bias-supply` runs the bias's block bench of the array current against VDDA and of
 its sink stack's headroom, `make bias-startup` the bias's start-up from zero, and `make
-switch-leak` the off switch's leakage at slow_cold and both hot low-supply crossings, each through
-signoff on the schematic. The other benches of single blocks in benches/blocks/ are run by hand
+switch-leak` the off switch's leakage and what a cell on the low output takes from the high one, at
+slow_cold and the three hot low-supply crossings, each through signoff on the schematic. The other benches of single blocks in benches/blocks/ are run by hand
 with ngspice while designing.
 
 signoff runs as many simulations at once as the machine shows CPUs (`SIGNOFF_JOBS`, default

@@ -160,10 +160,9 @@ core's SIGNOFF PASS.
 
 While the sequencer holds every cell on IOUTB after PD falls, the units wake and their current
 charges every CS node, from near 0 V to about 0.55 V within some 15 ns, about 230 to 300 ns after
-PD falls. The off IOUT switches, whose wells sit on CS, couple that step into IOUT. Without help,
-IOUT rose by up to 3 LSB (7.3 mV at slow_cold) for some 15 ns. The load block therefore shunts IOUT
-to VSS with an nfet of W/L = 12/0.15 (three fingers) until READY rises. The excursion that is left is
-the held_at_zero row above, and the wake plot below shows it. Once READY is high the shunt only
+PD falls. The off IOUT switches couple part of that step into IOUT. The load block therefore
+shunts IOUT to VSS with an nfet of W/L = 12/0.15 (three fingers) until READY rises. The excursion
+that is left is the held_at_zero row above, and the wake plot below shows it. Once READY is high the shunt only
 leaks, about 1.2 nA at fast_hot (0.0012 LSB, a hand operating point of the schematic).
 
 ## Power and area
@@ -229,9 +228,6 @@ tools/plot_layout.py the block pictures (`make layout-picture`).
 
 ## Known limits
 
-- The switch wells sit on CS for headroom. Hot and near full scale, the off IOUT switch's drain
-  junction to its well is then forward biased by up to 0.47 V (ss, 1.62 V, 125 C), which takes
-  20 to 45 nA from IOUT. The INL figures include it.
 - A linearity run takes 1.6 to 2.1 CPU minutes at tt, 2.8 to 3.6 at slow_cold and 0.7 to 0.9 at
   fast_hot in the run named above, with eight runs at once. ngspice falls back to gmin stepping at
   57 to 80 of its 332 DC points at tt, 167 to 230 at slow_cold and 0 to 10 at fast_hot. The fallback

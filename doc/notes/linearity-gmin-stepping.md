@@ -181,3 +181,14 @@ same slow_cold codes, with CPU time from GNU time and one run at a time of each 
 
 The levels with `noopiter` agree with the HSPICE-mode sweep within 0.0002 LSB, so the static
 sweeps now set it.
+
+## The predictor
+
+With the switch pair's body moved from CS to VDDA (design note on the switch's drain junction) the
+fallbacks grew about fivefold at tt. ngspice starts each point of a DC sweep from a linear
+extrapolation of the two points before it, and with the step as both of its time steps the last
+change is extrapolated in full, so the point after a code that switched cells starts as far past
+the last solution as that switch went. The code sweep therefore holds each code for two points and
+changes the drives between the second and the next code, and the one-hot sweep turns the next cell
+on at its half step and the one before off at the whole step, so that no drive sits at mid-level.
+The design note on the switch's drain junction gives the runs.
