@@ -48,10 +48,12 @@ def printed(log):
 
 
 def crossing_of(where):
-    for name in CROSSINGS:
-        if where == name or where.startswith(name + " "):
-            return name
-    sys.exit(f"crossings_record.py: a value at {where!r}, which is no crossing")
+    """The crossing that a row's place or a run folder's name starts with; the longest, since
+    fast_hot_low is the start of fast_hot_low_res_high."""
+    found = [name for name in CROSSINGS if where == name or where.startswith((name + " ", name + "_"))]
+    if not found:
+        sys.exit(f"crossings_record.py: a value at {where!r}, which is no crossing")
+    return max(found, key=len)
 
 
 def main(variant, output, command):

@@ -189,7 +189,7 @@ slow_cold), the off gate sits at 0.98 to 1.49 V just before an edge, and the lea
 through the carry is 0.59 V. The held excursion peaks 253 to 299 ns after PD falls. At both hot
 low-supply crossings code 0 sits at 0.0076 and 0.0058 LSB, each off switch leaks 0.117 and
 0.090 nA into the other output (the model's leakage table), and the off gate stands 0.36 and
-0.60 V above its source at code 255. `make crossings` runs every bench at six crossings of the
+0.60 V above its source at code 255. `make crossings` runs every bench at ten crossings of the
 ranges outside these corners (doc/crossings.rst).
 
 One known effect binds no row. The reset test's case that starts from an unknown state with PD low
@@ -320,8 +320,10 @@ x28 sinks sit near triode under short passive cascodes. A gain-boost amplifier m
 but slowed the wake past its row at fast_hot, so it is not in the product (design note on
 Posvid10's supply sensitivity).
 
-The six crossings of doc/crossings.rst were run for the wake, powerdown, active and supply benches
-(`make crossings VARIANT=posvid10`, stopped before its walk and step runs). Every row holds there
+The first six crossings of doc/crossings.rst were run for the wake, powerdown, active and supply
+benches (`make crossings VARIANT=posvid10`, stopped before its walk and step runs), on the circuit
+before Posvid's switch pair took its body to VDDA; the four passives-against-transistors crossings
+were not run for Posvid10. Every row holds there
 except the supply row, as at the corners, and the output held at zero at slow_hot_res_high (0.634
 LSB), which signoff/pending lists. The crossings' linearity, step and walk runs and the longer
 mismatch run (`make mismatch`) were not run in this stage:

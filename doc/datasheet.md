@@ -78,9 +78,12 @@ the full scale at the corner's own VDDA. The x8 mirror in the bias is cascoded f
 of at most 0.3 %/V is met at fast_hot but not yet at tt and slow_cold, where the step from 1.62 to
 1.68 V is steepest (design note on the bias's supply sensitivity).
 
-At 125 C and 1.62 V every off switch leaks about 0.1 nA from its cell into the other output, so
-code 0 sits within 0.01 LSB of zero at both hot low-supply crossings (ss with resistors high, ff
-with resistors low). The model carries that leakage as a function of the output's level.
+The switch pair's body is on VDDA, so none of its junctions is forward biased at any level of the
+two outputs. At 125 C and 1.62 V each off switch leaks 0.006 nA or less from its cell into the other
+output at both hot low-supply crossings (ss with resistors high, ff with resistors low) and 0.053 nA
+at ff with resistors high, so code 0 sits within 0.004 LSB of zero (the crossing runs of commit
+77fbb44, extracted core, doc/crossings.rst). The model carries that leakage as a function of the
+output's level.
 
 The supplies were also run 0.36 V apart (1.62 V and 1.98 V either way) in the crossing runs, and
 every row held there (doc/crossings.rst).
