@@ -19,7 +19,7 @@ ROWS = [
     ("inl", "Endpoint INL", "extracted core"),
     ("dnl", "DNL", "extracted core"),
     ("carry_settle", "Major-carry settling to 0.5 LSB", "extracted core"),
-    ("glitch", "Midscale glitch area (stretch)", "extracted core"),
+    ("glitch", "Midscale glitch area outside the band between the settled levels (stretch)", "extracted core"),
     ("wake", "Code 255 error 1.5 us after PD falls", "extracted core"),
     ("ready_cycles", "Clock edges from PD falling to READY", "extracted core"),
     ("held_at_zero", "IOUT held at zero from PD falling to READY", "extracted core"),

@@ -169,7 +169,7 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 | setup_slack_slow, hold_slack_slow | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
 | setup_slack_fast, hold_slack_fast | 3.785 ns, 0.107 ns | routed logic, ff_n40C_1v95 | met |
 | route_violations | 0 | routed logic | met |
-| glitch (stretch) | 0.386 pV·s | fast_hot, sample 2 | met |
+| glitch: midscale glitch area outside the band between the settled levels (stretch) | 0.386 pV·s | fast_hot, sample 2 | met |
 | sfdr (stretch) | 67.4 dBc | tt, model | met |
 | posvid_array inl | 0.295 LSB | slow_cold, sample 2 | met |
 
@@ -292,7 +292,7 @@ the schematic" because of the schematic blocks and the kit's buf_1 cells).
 | model_agreement | no figure | the model is not built yet | listed in signoff/pending |
 | logic_bench, logic_reset | 0 and 0 | RTL in Verilator and Icarus | met |
 | flow rows | no figure | the logic's flow is not built yet | listed in signoff/pending |
-| glitch (stretch) | 3.28 pV·s | fast_hot, sample 1 | not met, gates nothing; listed |
+| glitch: midscale glitch area outside the band between the settled levels (stretch) | 3.28 pV·s | fast_hot, sample 1 | not met, gates nothing; listed |
 | sfdr (stretch) | no figure | the spectrum is not built yet | gates nothing |
 
 Its planted fault, two entries of the 8x16 table

@@ -121,7 +121,7 @@ rows is extracted.
 | Endpoint INL | at most 0.7 LSB | 0.1032 | 0.1691 | 0.295 | LSB | extracted core |
 | DNL | at most 0.4 LSB | 0.0692 | 0.08242 | 0.0981 | LSB | extracted core |
 | Major-carry settling to 0.5 LSB | at most 80 ns | 7.845 | 8.312 | 10.44 | ns | extracted core |
-| Midscale glitch area (stretch) | at most 2 pV*s | 0.2453 | 0.2952 | 0.3861 | pV*s | extracted core |
+| Midscale glitch area outside the band between the settled levels (stretch) | at most 2 pV*s | 0.2453 | 0.2952 | 0.3861 | pV*s | extracted core |
 | Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0004 | 0.001 | 0.0018 | LSB | extracted core |
 | Clock edges from PD falling to READY | exactly 12 cycles | 12 | 12 | 12 | cycles | extracted core |
 | IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.1036 | 0.1055 | 0.1143 | LSB | extracted core |
@@ -236,6 +236,3 @@ tools/plot_layout.py the block pictures (`make layout-picture`).
   57 to 80 of its 332 DC points at tt, 167 to 230 at slow_cold and 0 to 10 at fast_hot. The fallback
   depends on the solver's history in the session rather than on the circuit, and every point that
   falls back gives the same level (design note on the linearity sweep's gmin stepping).
-- At 125 C and 1.62 V the cells give about 0.75 % more current together than the one-hot runs sum
-  to, which the model leaves out. There its INL lies up to 0.14 LSB from the transistors'
-  (doc/crossings.rst); at the sign-off corners the agreement is within 0.024 LSB.
