@@ -28,13 +28,14 @@ def off_probes(variant):
     return f"v(xdut.xsw{variant.first_cell}.gb)", f"v(xdut.cs{variant.first_cell})"
 
 
-# Both sweeps step by half a code (or cell), and the measurements read the whole steps alone. ngspice's
-# DC sweep starts each point from a linear extrapolation of the two before it, so a point that follows
-# a change of the drives starts as far beyond the last solution as that change went. In the code sweep
-# each code is held for two points and the drives change between the second and the next code, which
-# then starts from the last solution itself. In the one-hot sweep the next cell turns on at the half
-# step and the cell before it turns off at the whole step, so every point changes one drive.
-SWEEP_STEP = 0.5
+# The sweeps step by the variant's sweep_step, and the measurements read the whole steps alone.
+# ngspice's DC sweep starts each point from a linear extrapolation of the two before it, so a point
+# that follows a change of the drives starts as far beyond the last solution as that change went.
+# With half steps each code is held for two points and the drives change between the second and the
+# next code, which then starts from the last solution itself; in the one-hot sweep the next cell
+# turns on at the half step and the cell before it turns off at the whole step. That cut Posvid's
+# fallbacks to gmin stepping, while Posvid10's code sweep, whose 1024 codes each move few cells, took
+# longer in half steps (design note on the switch's drain junction).
 
 # Output characteristic: every cell on IOUT while a sink draws 0 to 225 uA of their current away
 SINK_STOP = 225e-6
@@ -163,11 +164,11 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         f"source {ROOT}/benches/warm_start.ng",
     ]
     if codes:
-        lines += [f"dc vcode 0 {len(table) - 1} {SWEEP_STEP:g}", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
+        lines += [f"dc vcode 0 {len(table) - 1} {variant.sweep_step:g}", f"wrdata linearity.dat v(iout) {off_gate} {off_source}"]
     if not with_model:
         return "\n".join(lines + [".endc", ".end"]) + "\n"
     lines += [
-        f"dc vselect -1 {CELLS - 1} {SWEEP_STEP:g}",
+        f"dc vselect -1 {CELLS - 1} {variant.sweep_step:g}",
         *loads,
         f"wrdata onehot.dat v(iout) v(ioutb) {model.LOAD_IOUT} {model.LOAD_IOUTB}",
         "alter vcode dc = 255",

@@ -16,6 +16,7 @@ class Variant:
     walk: tuple
     benches: str
     sweep_iterations: int
+    sweep_step: float
 
     @property
     def bits(self):
@@ -39,6 +40,7 @@ class Variant:
 # carry_cell: the unary cell that the major carry turns on (rank 64 of Posvid, 64 of Posvid10's 128)
 # first_cell: the cell of rank 1, whose IOUTB switch is off at full scale
 # sweep_iterations: Newton iterations a point of the static sweeps before gmin stepping takes over
+# sweep_step: the static sweeps' step, in codes or cells
 POSVID = Variant(
     name="posvid",
     title="Posvid",
@@ -49,6 +51,7 @@ POSVID = Variant(
     walk=(0, 1, 2, 4, 21, 50, 81, 114, 127, 128, 146, 179, 210, 243, 252, 255),
     benches="benches",
     sweep_iterations=50,
+    sweep_step=0.5,
 )
 
 # Posvid10's walk takes every binary bit and carry, a code in each of the eight row groups of 128,
@@ -63,6 +66,7 @@ POSVID10 = Variant(
     walk=(0, 1, 2, 4, 7, 8, 100, 230, 350, 480, 511, 512, 620, 750, 880, 1010, 1016, 1023),
     benches="benches/posvid10",
     sweep_iterations=300,
+    sweep_step=1.0,
 )
 
 VARIANTS = {variant.name: variant for variant in (POSVID, POSVID10)}

@@ -191,4 +191,5 @@ change is extrapolated in full, so the point after a code that switched cells st
 the last solution as that switch went. The code sweep therefore holds each code for two points and
 changes the drives between the second and the next code, and the one-hot sweep turns the next cell
 on at its half step and the one before off at the whole step, so that no drive sits at mid-level.
-The design note on the switch's drain junction gives the runs.
+Posvid10's code sweep keeps whole steps, which cost it less. The design note on the switch's drain
+junction gives the runs.

@@ -113,3 +113,12 @@ iterations a point: its points that fall back do so at 20, 100 or 300 iterations
 only made each fallback slower. Through signoff, with the whole deck, a slow_cold run of two samples
 now takes 367 and 380 CPU seconds (78 and 81 fallbacks), against 256 and 463 (24 and 74) for the
 committed cell in the same session, and a tt nominal run 184 s against 185 s.
+
+Posvid10's code sweep did not gain from the held codes. In the CI run of commit f647325, which was
+stopped once this was seen, its two tt samples took 1060 and 1049 CPU seconds with 70 and 63
+fallbacks. The same two samples in whole steps (`signoff sim signoff/posvid10.toml linearity
+--corner tt --samples 2` on a copy of that tree with whole steps for Posvid10) took 429 and 467 s
+with 20 and 23 fallbacks, and gave the same INL and DNL (0.1343 and 0.1920 LSB, 0.0615 and 0.0803
+LSB). Its 1024 codes each move few cells, and doubling the points cost more than the start from the
+last solution saved. The step is now the variant's (sweep_step): half a code for Posvid, a whole
+code for Posvid10.
