@@ -475,19 +475,20 @@ transistors.
        gave the same figures within 0.003 LSB and 0.01 % at tt in 60 to 70 % of the CPU), and the
        static sweep takes up to 300 Newton iterations a point before it falls back. The binary
        cells' own switch then made the slow_cold sweep fall back at about a third of its points,
-       and the sweep's new one-cell-a-step order made it worse: in the CI run of f26e7c0 both
-       slow_cold linearity runs of signoff/posvid10.toml reached their 60-minute time-out after
-       more than 46 CPU minutes, so that run is not green (design note on Posvid10's binary
-       switch cell; signoff/pending).
+       and the sweep's new one-cell-a-step order made it worse, so code order came back. In the
+       CI run of cb35118 both slow_cold linearity runs of signoff/posvid10.toml still reach their
+       60-minute time-out, and with the switch pair's body on VDDA (R46) Posvid's sweeps fall back
+       more often: 84.6 and 40.3 CPU minutes for Posvid's two configurations, about 339 in all.
+       Not met; signoff/pending lists it.
      - ``.ci/run``'s printed CPU minutes per configuration, in the README.
    * - R36
      - The leakage bound was scaled per output, not per switch: every cell leaks into IOUT at code
        0, so today's cell would leave 2.4 LSB in Posvid10.
      - Takes Posvid10's INL margin
      - The bound is per off switch, at most 0.15 nA, so 0.01 LSB of Posvid at code 0.
-     - ``make switch-leak`` (0.127 and 0.116 nA a switch at the two crossings, schematic); zero_lsb
-       (0.0076 and 0.0058 LSB) and model_leak_na (0.117 and 0.090 nA) of the crossing rows'
-       linearity runs in CI.
+     - ``make switch-leak`` (0.0058 and 0.0049 nA a switch at the two crossings, schematic); zero_lsb
+       (0.0004 and 0.0003 LSB) and model_leak_na (0.0056 and 0.0047 nA) of the crossing rows'
+       linearity runs in the CI run of cb35118.
        Posvid10: its linearity bench prints zero_lsb, and its crossing rows (crossing_slow_hot_inl,
        crossing_fast_hot_low_inl) give 0.050 and 0.039 LSB in the CI run of f26e7c0, against the 0.08 LSB
        that the bound gives Posvid10 at code 0.
@@ -504,8 +505,9 @@ transistors.
        of margin, and the hold alone would need 1.3 nA and a 0.3 us off gate.
      - Would steer to a wrong fix
      - Both together, with the hold cut to about a quarter. The off gate holds its level before
-       every edge (1.00 to 1.50 V over the corners), and the gates cross at 0.145 V or below on
-       the extracted core (0.125 V at slow_cold, against the 0.15 V that R3 asks there).
+       every edge (0.98 to 1.49 V over the corners), and the gates cross at 0.190 V or below on
+       the extracted core (0.155 V at slow_cold, against the 0.15 V that R3 asks there, with the
+       cascode keeping 0.47 V of VSD through the carry; CI run of cb35118).
      - The step rows in CI (off_gate_v and gate_cross_v printed) and the powerdown row. Posvid10
        uses the same cell in its unary positions and the same driver in its binary cell, whose
        step and powerdown rows in CI print the same figures (gates crossing at 0.137 V or below and the off gate at 0.99 V or more before each edge in
@@ -567,8 +569,8 @@ transistors.
        full scale at the corner's own VDDA, with VDDD at the corner's value.
      - The supply_sensitivity row; tests/test_measure.py tests the measurement.
    * - R46
-     - ff, 1.62 V, 125 C, resistors high: the off switch's drain, forward biased into its well on
-       CS, gave INL 0.83 and DNL 0.72 LSB.
-     - Blocks inl, dnl there
-     - The switch pair's body is on VDDA.
+     - At ff, 1.62 V, 125 C, resistors high, the off switch's drain was forward biased into its
+       well on CS: INL 0.83, DNL 0.72 LSB.
+     - Blocks inl, dnl
+     - The pair's body is on VDDA.
      - crossing_fast_hot_low_res_high_inl and _dnl in CI.

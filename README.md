@@ -148,30 +148,31 @@ netlist, which signoff counts as a schematic. Every Posvid block in those rows i
 
 | Row | Worst figure | Where | Status |
 |---|---|---|---|
-| inl | 0.295 LSB | slow_cold, sample 2 | met |
+| inl | 0.292 LSB | slow_cold, sample 2 | met |
 | dnl | 0.098 LSB | slow_cold, sample 3 | met |
-| carry_settle | 10.44 ns | fast_hot, sample 2 | met |
-| wake | 0.0018 LSB | fast_hot, sample 1 | met |
+| carry_settle | 9.09 ns | slow_cold, sample 1 | met |
+| wake | 0.0013 LSB | fast_hot, sample 1 | met |
 | ready_cycles | 12 | every corner and sample | met |
-| held_at_zero (our own row) | 0.114 LSB | slow_cold, sample 2 | met |
-| powerdown_current | 0.0785 uA | fast_hot at 125 C, sample 1 | met |
-| active_current | 0.377 mA | tt, sample 1 | met |
-| function_typical | 0.0159 LSB | tt | met |
-| function | 0.0225 LSB | fast_hot | met |
+| held_at_zero (our own row) | 0.078 LSB | fast_hot, sample 2 | met |
+| powerdown_current | 0.0802 uA | fast_hot at 125 C, sample 1 | met |
+| active_current | 0.376 mA | tt, sample 1 | met |
+| function_typical | 0.0099 LSB | tt | met |
+| function | 0.0262 LSB | ff, 1.62 V, 125 C, resistors high | met |
 | fullscale | 0.6009 V | tt | met |
-| model_agreement | 0.0087 LSB | fast_hot, sample 3 (model against extracted core) | met |
-| model_inl (our own row) | 0.0046 LSB | tt, nominal (model) | met |
-| supply_sensitivity (our own row) | 0.594 %/V | slow_cold (0.324 at tt, 0.219 at fast_hot) | not met, listed in signoff/pending |
-| crossing_slow_hot_inl, crossing_slow_hot_model_agreement (our own rows) | 0.036 LSB, 0.0022 LSB | ss, 1.62 V, 125 C, resistors high, nominal | met |
-| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0295 LSB, 0.0012 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
+| model_agreement | 0.0017 LSB | tt, sample 1 (model against extracted core) | met |
+| model_inl (our own row) | 0.0020 LSB | tt, nominal (model) | met |
+| supply_sensitivity (our own row) | 0.593 %/V | slow_cold (0.324 at tt, 0.219 at fast_hot) | not met, listed in signoff/pending |
+| crossing_slow_hot_inl, crossing_slow_hot_model_agreement (our own rows) | 0.0086 LSB, 0.0039 LSB | ss, 1.62 V, 125 C, resistors high, nominal | met |
+| crossing_fast_hot_low_inl, crossing_fast_hot_low_model_agreement (our own rows) | 0.0058 LSB, 0.0015 LSB | ff, 1.62 V, 125 C, resistors low, nominal | met |
+| crossing_fast_hot_low_res_high_inl, crossing_fast_hot_low_res_high_dnl (our own rows) | 0.0116 LSB, 0.0010 LSB | ff, 1.62 V, 125 C, resistors high, nominal | met |
 | logic_bench, logic_reset | 0 and 0 | RTL and synthesised netlist | met |
 | flow_period, flow_derate | 100 ns, 5 % | routed logic | met |
 | setup_slack_slow, hold_slack_slow | 2.479 ns, 0.496 ns | routed logic, ss_100C_1v60 | met |
 | setup_slack_fast, hold_slack_fast | 3.785 ns, 0.107 ns | routed logic, ff_n40C_1v95 | met |
 | route_violations | 0 | routed logic | met |
-| glitch: midscale glitch area outside the band between the settled levels (stretch) | 0.386 pV·s | fast_hot, sample 2 | met |
+| glitch: midscale glitch area outside the band between the settled levels (stretch) | 0.065 pV·s | fast_hot, sample 1 | met |
 | sfdr (stretch) | 67.4 dBc | tt, model | met |
-| posvid_array inl | 0.295 LSB | slow_cold, sample 2 | met |
+| posvid_array inl | 0.292 LSB | slow_cold, sample 2 | met |
 
 signoff/posvid.toml ends SIGNOFF OPEN, on the supply-sensitivity row alone, which signoff/pending
 lists. Its three planted faults are caught: the IREF clamp gated by the inverted PD in the schematic
@@ -184,12 +185,13 @@ the model's, to 1.0068 LSB against the model's 1.0043 LSB. signoff/posvid_array.
 ends SIGNOFF PASS: DRC, LVS and extraction of all four blocks, the INL row on the extracted core,
 and its fault caught, two crossed n_p tracks in the array (by the placement test).
 
-Other figures of the same run: the gates of the switch pair cross at 0.145 V or below (0.130 V at
+Other figures of the same run: the gates of the switch pair cross at 0.190 V or below (0.155 V at
 slow_cold), the off gate sits at 0.98 to 1.49 V just before an edge, and the least cascode VSD
-through the carry is 0.59 V. The held excursion peaks 253 to 299 ns after PD falls. At both hot
-low-supply crossings code 0 sits at 0.0076 and 0.0058 LSB, each off switch leaks 0.117 and
-0.090 nA into the other output (the model's leakage table), and the off gate stands 0.36 and
-0.60 V above its source at code 255. `make crossings` runs every bench at ten crossings of the
+through the carry is 0.47 V (slow_cold). The held excursion peaks 252 to 298 ns after PD falls. At
+both hot low-supply crossings code 0 sits at 0.0004 and 0.0003 LSB, each off switch leaks 0.0056
+and 0.0047 nA into the other output (the model's leakage table), and the off gate stands 0.35 and
+0.59 V above its source at code 255. At ff, 1.62 V, 125 C with the resistors high code 0 sits at
+0.0034 LSB and each off switch leaks 0.053 nA. `make crossings` runs every bench at ten crossings of the
 ranges outside these corners (doc/crossings.rst).
 
 One known effect binds no row. The reset test's case that starts from an unknown state with PD low
@@ -197,19 +199,21 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit 9094e9d on 2026-12-24 with ../shared beside it and an
-empty HOME: green, 1406 s of wall time and 152.4 CPU minutes with 8 simulations at a time on 8
-CPUs. signoff/posvid.toml took 46.4 CPU minutes, signoff/posvid_array.toml 10.2 (inside their
-budgets of 60 and 25) and signoff/posvid10.toml 95.5. The runs before it, of commits 88080e4,
-7b474f5 and 42c1cea (the same circuits), gave the same figures and verdicts in 1442 to 1630 s and
-159.0 to 177.8 CPU minutes (Posvid 50.2 to 58.5, Posvid10 96.4 to 114.7), so the CPU time varies
-by some 10 to 15 % from run to run on this machine. On a machine with two CPUs the same CPU time takes about 90 minutes of wall
-time, inside CI's two hours. A Posvid linearity run takes 0.7 to 1.2 CPU minutes at tt and 0.4 to
-1.9 at slow_cold, where it took 5 to 6 before: in HSPICE compatibility mode, which the kit needs
-while its models are read, ngspice solves every point of a DC sweep afresh, so the static sweeps
-now clear that mode once the netlist is read (design note on the linearity sweep's gmin stepping).
-The earlier runs of the repaired core, on c40cf58 and ad3c237, took 117 and 131 CPU minutes for
-Posvid's two configurations alone.
+Run: `.ci/run` in a fresh clone of commit cb35118 on 2026-12-25 with ../shared beside it and an
+empty HOME: green, 4786 s of wall time with 8 simulations at a time on 8 CPUs. GNU time gave 220.7
+CPU minutes: 84.6 for signoff/posvid.toml against its budget of 60, 40.3 for
+signoff/posvid_array.toml against 25, and 95.3 for signoff/posvid10.toml. Those figures leave out
+Posvid10's two slow_cold linearity runs, which were killed at their time-out after 59 CPU minutes
+each, so the run took about 339 CPU minutes against the plan's 200, and on a machine with two CPUs
+it would take close to three hours. signoff/pending lists the CPU time.
+
+With the switch pair's body on VDDA the static sweep falls back to gmin stepping at 49 to 118 of its
+652 points at tt, 78 to 99 at slow_cold and 48 to 56 at fast_hot, and a Posvid linearity run takes
+0.8 to 5.4 CPU minutes over the two configurations. The CPU time of a run varies on this machine:
+the stopped CI run of the commit before, f647325, gave the same levels with Posvid's linearity runs
+taking up to 1.7 times as long. In HSPICE compatibility mode, which the kit needs while its models
+are read, ngspice solves every point of a DC sweep afresh, so the static sweeps clear that mode once
+the netlist is read (design note on the linearity sweep's gmin stepping).
 
 ## Posvid10
 
@@ -270,29 +274,29 @@ scripts take it too.
 Posvid10's array, bias and binary switch cells are schematics in this stage, and its unary switch
 cells and load are Posvid's, extracted, with the routes estimated by tools/make_dac.py and the logic
 through d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks
-for, in the CI run of commit f26e7c0 on 2026-12-24, and comes from that circuit (signoff prints "met on
+for, in the CI run of commit cb35118 on 2026-12-25, and comes from that circuit (signoff prints "met on
 the schematic" because of the schematic blocks and the kit's buf_1 cells).
 
 | Row | Worst figure | Where | Status |
 |---|---|---|---|
-| function_typical | 0.346 LSB | tt | met |
-| function | 0.346 LSB | tt (slow_cold 0.201, fast_hot 0.301) | met |
+| function_typical | 0.0224 LSB | tt | met |
+| function | 0.0322 LSB | fast_hot (tt 0.0224, slow_cold 0.0209) | met |
 | fullscale | 0.6023 V | tt | met |
-| inl | 0.247 LSB | fast_hot, sample 2 (tt 0.200); slow_cold has no figure | not met: both slow_cold runs reached the bench's 60-minute time-out |
-| dnl | 0.080 LSB | tt, sample 2 (fast_hot 0.078); slow_cold has no figure | not met: as inl |
-| carry_settle | 11.2 ns | slow_cold, sample 1 | met |
-| wake | 0.349 LSB | fast_hot, sample 2 | met |
+| inl | 0.192 LSB | tt, sample 2 (fast_hot 0.176); slow_cold has no figure | not met: both slow_cold runs reached the bench's 60-minute time-out |
+| dnl | 0.080 LSB | tt, sample 2 (fast_hot 0.075); slow_cold has no figure | not met: as inl |
+| carry_settle | 12.8 ns | slow_cold, sample 1 | met |
+| wake | 0.336 LSB | fast_hot, sample 2 | met |
 | ready_cycles | 12 | every corner and sample | met |
-| held_at_zero | 0.295 LSB | slow_cold, sample 1 | met |
-| powerdown_current | 0.693 uA | fast_hot at 125 C, sample 2 (tt 0.357, slow_cold 0.276) | met |
-| active_current | 0.667 mA | tt, sample 1 | met |
-| supply_sensitivity | 2.645 %/V | slow_cold (tt 1.497, fast_hot 1.004) | not met, listed in signoff/pending |
-| crossing_slow_hot_inl | 0.222 LSB | ss, 1.62 V, 125 C, resistors high | met |
-| crossing_fast_hot_low_inl | 0.138 LSB | ff, 1.62 V, 125 C, resistors low | met |
+| held_at_zero | 0.171 LSB | fast_hot, sample 1 | met |
+| powerdown_current | 0.695 uA | fast_hot at 125 C, sample 2 (slow_cold 0.276) | met |
+| active_current | 0.665 mA | tt, sample 1 | met |
+| supply_sensitivity | 2.656 %/V | slow_cold (fast_hot 1.005) | not met, listed in signoff/pending |
+| crossing_slow_hot_inl | 0.213 LSB | ss, 1.62 V, 125 C, resistors high | met |
+| crossing_fast_hot_low_inl | 0.061 LSB | ff, 1.62 V, 125 C, resistors low | met |
 | model_agreement | no figure | the model is not built yet | listed in signoff/pending |
 | logic_bench, logic_reset | 0 and 0 | RTL in Verilator and Icarus | met |
 | flow rows | no figure | the logic's flow is not built yet | listed in signoff/pending |
-| glitch: midscale glitch area outside the band between the settled levels (stretch) | 3.28 pV·s | fast_hot, sample 1 | not met, gates nothing; listed |
+| glitch: midscale glitch area outside the band between the settled levels (stretch) | 1.51 pV·s | fast_hot, sample 2 | met |
 | sfdr (stretch) | no figure | the spectrum is not built yet | gates nothing |
 
 Its planted fault, two entries of the 8x16 table
@@ -312,31 +316,30 @@ first circuit missed:
   once when they wake; the output held at zero fell from 8.6 to 0.30 LSB (design note on
   Posvid10's held excursion).
 
-Other figures of the same run: code 0 sits at 0.050 LSB at worst (ss, 1.62 V, 125 C), inside the 0.08 LSB that R36's bound gives Posvid10,, the off gate stands at least
-0.373 V above its source at full scale (same crossing), the gates of the switch pair cross at 0.137 V or below,
-the least cascode VSD through the carry is 0.617 V (slow_cold), and VBP's residual is 2.84 LSB at
-READY and 0.256 LSB at 1.5 us (fast_hot). The supply row misses because VBP follows VDDA and the
-x28 sinks sit near triode under short passive cascodes. A gain-boost amplifier met it at 0.16 %/V
+Other figures of the same run: code 0 sits at 0.0027 LSB at worst (ss, 1.62 V, 125 C), inside the
+0.08 LSB that R36's bound gives Posvid10, the off gate stands at least 0.368 V above its source at
+full scale (same crossing), the gates of the switch pair cross at 0.175 V or below, the least
+cascode VSD through the carry is 0.488 V (slow_cold), and VBP's residual is 2.84 LSB at READY and
+0.256 LSB at 1.5 us (fast_hot). Posvid10's unary cells have Posvid's switch cell with its pair on
+VDDA, which took code 0 from 0.050 LSB, the glitch area from 3.28 pV·s and the output held at zero
+from 0.295 LSB in the CI run of f26e7c0 to the figures above. The supply row misses because VBP
+follows VDDA and the x28 sinks sit near triode under short passive cascodes. A gain-boost amplifier met it at 0.16 %/V
 but slowed the wake past its row at fast_hot, so it is not in the product (design note on
 Posvid10's supply sensitivity).
 
 The first six crossings of doc/crossings.rst were run for the wake, powerdown, active and supply
 benches (`make crossings VARIANT=posvid10`, stopped before its walk and step runs), on the circuit
 before Posvid's switch pair took its body to VDDA; the four passives-against-transistors crossings
-were not run for Posvid10. Every row holds there
-except the supply row, as at the corners, and the output held at zero at slow_hot_res_high (0.634
-LSB), which signoff/pending lists. The crossings' linearity, step and walk runs and the longer
-mismatch run (`make mismatch`) were not run in this stage:
-a slow_cold linearity run took more than 46 CPU minutes in CI, and they did not fit beside it. The sweep's
-new order, one cell a step, costs more than it saves there (design note on Posvid10's binary switch
-cell), so code order comes back next.
+were not run for Posvid10. Every row held there except the supply row, as at the corners, and the
+output held at zero at slow_hot_res_high (0.634 LSB), which signoff/pending lists. The crossings' linearity, step and walk runs and the longer
+mismatch run (`make mismatch`) were not run in this stage: a slow_cold linearity run takes more
+than 59 CPU minutes in CI, and they did not fit beside it (design note on Posvid10's binary switch
+cell).
 
-That CI run is not green. signoff/posvid10.toml's two slow_cold linearity runs were still running
-after 46 CPU minutes and reached the bench's 60-minute time-out, so the inl and dnl rows have no
-slow_cold figure and the configuration fails, and its CPU minutes against the plan's 105 are not
-known. signoff/posvid.toml ended SIGNOFF OPEN as before and signoff/posvid_array.toml SIGNOFF PASS. The run took 4946 s of wall time on 8 CPUs, beside the crossing runs, and 179.4 CPU minutes: 81.3 for signoff/posvid.toml (over its 60; the sweep's 300 iterations a point are the first suspect, not yet checked), 82.6 for signoff/posvid10.toml up to its time-outs, and 14.8 for signoff/posvid_array.toml. The sweep's new order is the cause (design
-note on Posvid10's binary switch cell); commit 753acff takes it back to code order, with no CI run
-on it yet.
+In the CI run of cb35118 signoff/posvid10.toml ended SIGNOFF OPEN on its listed rows alone. Its two slow_cold
+linearity runs reached the bench's 60-minute time-out after 59 CPU minutes each, so inl and dnl
+have no slow_cold figure. GNU time gave the configuration 95.3 CPU minutes, which cannot hold those
+two killed runs, so with them it took about 213 against the plan's 105 (signoff/pending).
 
 ## Use
 

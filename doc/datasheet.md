@@ -110,7 +110,8 @@ core" means the four drawn blocks extracted with their capacitance, the routes b
 estimated from the floorplan, the logic through d_cosim and the kit's standard cells as their SPICE
 netlists. The rows of the logic and its flow have no analog corner: the flow times the kit's
 ss_100C_1v60 and ff_n40C_1v95 cell libraries. The held_at_zero, model_inl, supply-sensitivity and
-hot low-supply crossing rows are our own. The others are the specification's. signoff's own table
+crossing rows (the two hot low-supply crossings, and ff, 1.62 V, 125 C with the resistors high) are
+our own. The others are the specification's. signoff's own table
 marks the rows of the whole-circuit deck benches (step, wake, walk, powerdown, active, supply) "met
 on the schematic", because the kit's sky130_fd_sc_hd__buf_1 cells at the logic interface are
 simulated from the kit's SPICE netlist, which it counts as a schematic. Every Posvid block in those
@@ -118,25 +119,27 @@ rows is extracted.
 
 | Row | Limit | Least | Typical | Greatest | Unit | From |
 |---|---|---|---|---|---|---|
-| Endpoint INL | at most 0.7 LSB | 0.1032 | 0.1691 | 0.295 | LSB | extracted core |
-| DNL | at most 0.4 LSB | 0.0692 | 0.08242 | 0.0981 | LSB | extracted core |
-| Major-carry settling to 0.5 LSB | at most 80 ns | 7.845 | 8.312 | 10.44 | ns | extracted core |
-| Midscale glitch area outside the band between the settled levels (stretch) | at most 2 pV*s | 0.2453 | 0.2952 | 0.3861 | pV*s | extracted core |
-| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0004 | 0.001 | 0.0018 | LSB | extracted core |
+| Endpoint INL | at most 0.7 LSB | 0.1054 | 0.1689 | 0.2921 | LSB | extracted core |
+| DNL | at most 0.4 LSB | 0.0699 | 0.0824 | 0.0981 | LSB | extracted core |
+| Major-carry settling to 0.5 LSB | at most 80 ns | 6.529 | 7.223 | 9.092 | ns | extracted core |
+| Midscale glitch area outside the band between the settled levels (stretch) | at most 2 pV*s | 0.0228 | 0.04005 | 0.0654 | pV*s | extracted core |
+| Code 255 error 1.5 us after PD falls | at most 0.5 LSB | 0.0001 | 0.0004 | 0.0013 | LSB | extracted core |
 | Clock edges from PD falling to READY | exactly 12 cycles | 12 | 12 | 12 | cycles | extracted core |
-| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.1036 | 0.1055 | 0.1143 | LSB | extracted core |
-| VDDA current in power-down, 125 C | at most 1 uA | 0.02839 | 0.04051 | 0.07855 | uA | extracted core |
-| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3746 | 0.3757 | 0.3767 | mA | extracted core |
-| Code walk error, tt | at most 1 LSB | 0.0159 | 0.0159 | 0.0159 | LSB | extracted core |
-| Code walk error, every corner | at most 1 LSB | 0.0061 | 0.0159 | 0.0225 | LSB | extracted core |
+| IOUT held at zero from PD falling to READY | at most 0.5 LSB | 0.0599 | 0.06135 | 0.078 | LSB | extracted core |
+| VDDA current in power-down, 125 C | at most 1 uA | 0.02983 | 0.04206 | 0.0802 | uA | extracted core |
+| VDDA current, codes toggling 0 and 255 | at most 0.7 mA | 0.3736 | 0.3746 | 0.3756 | mA | extracted core |
+| Code walk error, tt | at most 1 LSB | 0.0099 | 0.0099 | 0.0099 | LSB | extracted core |
+| Code walk error, every corner | at most 1 LSB | 0.0038 | 0.0099 | 0.0262 | LSB | extracted core |
 | IOUT at code 255, tt | 0.57 to 0.63 V | 0.6009 | 0.6009 | 0.6009 | V | extracted core |
-| Model's worst INL less the transistors' | at most 0.1 LSB | 0.0005 | 0.00225 | 0.0087 | LSB | model against extracted core |
-| Model's worst INL, nominal, tt | at most 0.7 LSB | 0.0046 | 0.0046 | 0.0046 | LSB | model |
-| Full scale against VDDA, code 255 | at most 0.3 %/V | 0.2188 | 0.3242 | 0.5936 | %/V | extracted core |
-| Endpoint INL, ss, 1.62 V, 125 C | at most 0.7 LSB | 0.036 | - | 0.036 | LSB | extracted core |
-| Model against transistors, ss, 1.62 V, 125 C | at most 0.1 LSB | 0.0022 | - | 0.0022 | LSB | model against extracted core |
-| Endpoint INL, ff, 1.62 V, 125 C | at most 0.7 LSB | 0.0295 | - | 0.0295 | LSB | extracted core |
-| Model against transistors, ff, 1.62 V, 125 C | at most 0.1 LSB | 0.0012 | - | 0.0012 | LSB | model against extracted core |
+| Model's worst INL less the transistors' | at most 0.1 LSB | 0 | 0.001175 | 0.0017 | LSB | model against extracted core |
+| Model's worst INL, nominal, tt | at most 0.7 LSB | 0.002 | 0.002 | 0.002 | LSB | model |
+| Full scale against VDDA, code 255 | at most 0.3 %/V | 0.2189 | 0.3239 | 0.5929 | %/V | extracted core |
+| Endpoint INL, ss, 1.62 V, 125 C, resistors high | at most 0.7 LSB | 0.0086 | - | 0.0086 | LSB | extracted core |
+| Model against transistors, ss, 1.62 V, 125 C, resistors high | at most 0.1 LSB | 0.0039 | - | 0.0039 | LSB | model against extracted core |
+| Endpoint INL, ff, 1.62 V, 125 C, resistors low | at most 0.7 LSB | 0.0058 | - | 0.0058 | LSB | extracted core |
+| Model against transistors, ff, 1.62 V, 125 C, resistors low | at most 0.1 LSB | 0.0015 | - | 0.0015 | LSB | model against extracted core |
+| Endpoint INL, ff, 1.62 V, 125 C, resistors high | at most 0.7 LSB | 0.0116 | - | 0.0116 | LSB | extracted core |
+| DNL, ff, 1.62 V, 125 C, resistors high | at most 0.4 LSB | 0.001 | - | 0.001 | LSB | extracted core |
 | SFDR, 1 MHz tone at 10 MS/s (stretch) | at least 58 dBc | 67.4 | 67.4 | 67.4 | dBc | model |
 | Logic bench failures | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
 | Unknown outputs after reset | at most 0 | 0 | 0 | 0 |  | RTL and synthesised netlist |
@@ -154,10 +157,9 @@ met. The drawn core's own configuration judges the INL row again on the same ext
 with the same result, after DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen and
 extraction of all four blocks.
 
-Run: `.ci/run` in a fresh clone of commit 88080e4 on 2026-12-23, with ../shared beside it and an
-empty HOME; the README's run of commit 7b474f5 gave the same figures; tools/datasheet_rows.py wrote the table from that
-run's folders. The macro's configuration ended SIGNOFF OPEN on the one listed row and the drawn
-core's SIGNOFF PASS.
+Run: `.ci/run` in a fresh clone of commit cb35118 on 2026-12-25, with ../shared beside it and an
+empty HOME; tools/datasheet_rows.py wrote the table from that run's folders. The macro's
+configuration ended SIGNOFF OPEN on the one listed row and the drawn core's SIGNOFF PASS.
 
 ## Held at zero through wake
 
@@ -172,7 +174,7 @@ leaks, about 1.2 nA at fast_hot (0.0012 LSB, a hand operating point of the schem
 
 | Figure | Value | From |
 |---|---|---|
-| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.68 mW (0.376 mA at 1.8 V) | extracted core |
+| VDDA power, codes toggling 0 and 255 at 10 MS/s, tt | 0.67 mW (0.375 mA at 1.8 V, the mean of the tt runs) | extracted core |
 | posvid_array (units, cascode strip, dummy ring) | 18450 um², 129.2 um by 142.8 um | layout |
 | posvid_bias | 10381 um², 85.1 um by 122.0 um | layout |
 | posvid_switch, 65 cells | 5460 um², 8.4 um by 10.0 um each | layout |
@@ -231,8 +233,8 @@ tools/plot_layout.py the block pictures (`make layout-picture`).
 
 ## Known limits
 
-- A linearity run takes 1.6 to 2.1 CPU minutes at tt, 2.8 to 3.6 at slow_cold and 0.7 to 0.9 at
-  fast_hot in the run named above, with eight runs at once. ngspice falls back to gmin stepping at
-  57 to 80 of its 332 DC points at tt, 167 to 230 at slow_cold and 0 to 10 at fast_hot. The fallback
+- A linearity run takes 1.4 to 3.5 CPU minutes at tt, 2.3 to 3.0 at slow_cold and 1.2 to 1.5 at
+  fast_hot in the macro's configuration of the run named above, with eight runs at once. ngspice falls back to gmin stepping at
+  49 to 118 of its 652 DC points at tt, 78 to 99 at slow_cold and 48 to 56 at fast_hot. The fallback
   depends on the solver's history in the session rather than on the circuit, and every point that
   falls back gives the same level (design note on the linearity sweep's gmin stepping).
