@@ -142,7 +142,7 @@ def deck(header, netlist, table, vddd, codes=True, variant=variants.POSVID):
         "* initial voltages rarely converged there, and skipping it cut the code sweep's CPU by a quarter at slow_cold.",
         "* 300 Newton iterations a point in place of 50 took Posvid10's fallbacks at slow_cold from 182 to 69 and",
         "* its CPU from 594 to 485 s, with the same levels within 0.001 LSB; 1000 iterations took longer again.",
-        "* Posvid's points that fall back do so at 30 iterations as at 300, so it keeps ngspice's 50.",
+        "* Posvid's points that fall back do so at 20, 100 or 300 iterations alike, so it keeps ngspice's 50.",
         f".option noopiter itl2={variant.sweep_iterations}",
         "",
         "* power-down released and READY high, code and one-hot select as swept voltages",

@@ -62,10 +62,10 @@ def routes(variant):
     }
 
 # posvid10_lsb_switch keeps its switch pair in an n-well on CS, whose edge junction to the substrate
-# (12.8 um at the kit's 0.58 fF/um) no extraction carries, so it is added on each of its CS nodes.
+# (12.8 um at the kit's 0.58 fF/um) no extraction carries, so each binary cell's CL line gets it here.
 # posvid_switch has its pair in the n-well on VDDA.
-WELL_ON_CS = {"posvid10_lsb_switch"}
-WELL_EDGE = ("7.4f", "edge of the switch well on CS")
+SWITCH_WITH_CS_WELL = "posvid10_lsb_switch"
+CS_WELL_EDGE = "7.4f"
 
 
 def source_length(slot):
@@ -111,9 +111,9 @@ def main(variant):
     lines += ["", "* CS and CL lines, from the cascode strip's pins to the switch columns"]
     lines += [f"cw_{sources[cell].lower()} {sources[cell]} VSS {farads(source_length(slot))} $ {source_length(slot):.1f} um"
               for slot, cell in enumerate(slot_cell)]
-    if variant.binary_switch in WELL_ON_CS:
-        lines += ["", f"* {WELL_EDGE[1]} of the binary cells"]
-        lines += [f"cwell_{net.lower()} {net} VSS {WELL_EDGE[0]}" for net in variant.binary]
+    if variant.binary_switch == SWITCH_WITH_CS_WELL:
+        lines += ["", "* edge of the switch well on CS of the binary cells"]
+        lines += [f"cwell_{net.lower()} {net} VSS {CS_WELL_EDGE}" for net in variant.binary]
     lines += ["", "* drive lines, from the logic's output stage to each driver"]
     lines += [f"cw_{drives[cell].lower()} {drives[cell]} VSS {farads(drive_length(slot))} $ {drive_length(slot):.1f} um"
               for slot, cell in enumerate(slot_cell)]
