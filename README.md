@@ -199,19 +199,20 @@ leaves all 66 outputs unknown on the synthesised netlist (logic.reset_unknowns_p
 the logic's only reset, so PD must be high while either supply ramps, and the datasheet states this
 as an operating condition. The case stays in the bench as a listed miss that does not fail CI.
 
-Run: `.ci/run` in a fresh clone of commit cb35118 on 2026-12-25 with ../shared beside it and an
-empty HOME: green, 4786 s of wall time with 8 simulations at a time on 8 CPUs. GNU time gave 220.7
-CPU minutes: 84.6 for signoff/posvid.toml against its budget of 60, 40.3 for
-signoff/posvid_array.toml against 25, and 95.3 for signoff/posvid10.toml. Those figures leave out
-Posvid10's two slow_cold linearity runs, which were killed at their time-out after 59 CPU minutes
-each, so the run took about 339 CPU minutes against the plan's 200, and on a machine with two CPUs
-it would take close to three hours. signoff/pending lists the CPU time.
+Run: `.ci/run` in a fresh clone of commit 27d96bd on 2026-12-25 with ../shared beside it and an
+empty HOME: green, 4788 s of wall time with 8 simulations at a time on 8 CPUs, with the same figures
+as the run of cb35118 before it. GNU time gave 229.6 CPU minutes: 102.0 for signoff/posvid.toml
+against its budget of 60, 26.4 for signoff/posvid_array.toml against 25, and 100.6 for
+signoff/posvid10.toml. Those figures leave out Posvid10's two slow_cold linearity runs, which were
+killed at their time-out after about 59 CPU minutes each, so the run took about 348 CPU minutes
+against the plan's 200, and on a machine with two CPUs it would take close to three hours.
+signoff/pending lists the CPU time.
 
 With the switch pair's body on VDDA the static sweep falls back to gmin stepping at 49 to 118 of its
 652 points at tt, 78 to 99 at slow_cold and 48 to 56 at fast_hot, and a Posvid linearity run takes
-0.8 to 5.4 CPU minutes over the two configurations. The CPU time of a run varies on this machine:
-the stopped CI run of the commit before, f647325, gave the same levels with Posvid's linearity runs
-taking up to 1.7 times as long. In HSPICE compatibility mode, which the kit needs while its models
+0.8 to 4.5 CPU minutes over the two configurations. The CPU time of a run varies on this machine:
+the run of cb35118 gave 84.6 and 40.3 CPU minutes for Posvid's two configurations with the same
+figures, and the stopped CI run of f647325 gave Posvid's linearity runs up to 1.7 times as long. In HSPICE compatibility mode, which the kit needs while its models
 are read, ngspice solves every point of a DC sweep afresh, so the static sweeps clear that mode once
 the netlist is read (design note on the linearity sweep's gmin stepping).
 
@@ -274,7 +275,7 @@ scripts take it too.
 Posvid10's array, bias and binary switch cells are schematics in this stage, and its unary switch
 cells and load are Posvid's, extracted, with the routes estimated by tools/make_dac.py and the logic
 through d_cosim. Each figure is the worst over the corners and fixed-seed samples that its row asks
-for, in the CI run of commit cb35118 on 2026-12-25, and comes from that circuit (signoff prints "met on
+for, in the CI run of commit 27d96bd on 2026-12-25 (the same as that of cb35118), and comes from that circuit (signoff prints "met on
 the schematic" because of the schematic blocks and the kit's buf_1 cells).
 
 | Row | Worst figure | Where | Status |
@@ -336,10 +337,10 @@ mismatch run (`make mismatch`) were not run in this stage: a slow_cold linearity
 than 59 CPU minutes in CI, and they did not fit beside it (design note on Posvid10's binary switch
 cell).
 
-In the CI run of cb35118 signoff/posvid10.toml ended SIGNOFF OPEN on its listed rows alone. Its two slow_cold
+In the CI run of 27d96bd signoff/posvid10.toml ended SIGNOFF OPEN on its listed rows alone. Its two slow_cold
 linearity runs reached the bench's 60-minute time-out after 59 CPU minutes each, so inl and dnl
-have no slow_cold figure. GNU time gave the configuration 95.3 CPU minutes, which cannot hold those
-two killed runs, so with them it took about 213 against the plan's 105 (signoff/pending).
+have no slow_cold figure. GNU time gave the configuration 100.6 CPU minutes, which cannot hold those
+two killed runs, so with them it took about 219 against the plan's 105 (signoff/pending).
 
 ## Use
 

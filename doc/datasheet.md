@@ -157,7 +157,7 @@ met. The drawn core's own configuration judges the INL row again on the same ext
 with the same result, after DRC in Magic's full rules and the kit's KLayout deck, LVS by netgen and
 extraction of all four blocks.
 
-Run: `.ci/run` in a fresh clone of commit cb35118 on 2026-12-25, with ../shared beside it and an
+Run: `.ci/run` in a fresh clone of commit 27d96bd on 2026-12-25, with ../shared beside it and an
 empty HOME; tools/datasheet_rows.py wrote the table from that run's folders. The macro's
 configuration ended SIGNOFF OPEN on the one listed row and the drawn core's SIGNOFF PASS.
 
@@ -233,7 +233,7 @@ tools/plot_layout.py the block pictures (`make layout-picture`).
 
 ## Known limits
 
-- A linearity run takes 1.4 to 3.5 CPU minutes at tt, 2.3 to 3.0 at slow_cold and 1.2 to 1.5 at
+- A linearity run takes 1.4 to 4.5 CPU minutes at tt, 3.1 to 4.0 at slow_cold and 1.5 to 2.0 at
   fast_hot in the macro's configuration of the run named above, with eight runs at once. ngspice falls back to gmin stepping at
   49 to 118 of its 652 DC points at tt, 78 to 99 at slow_cold and 48 to 56 at fast_hot. The fallback
   depends on the solver's history in the session rather than on the circuit, and every point that
